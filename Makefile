@@ -1,0 +1,45 @@
+CELLS := culvert_inv_2 culvert_mux2_1 culvert_tiehi culvert_tielo culvert_tap culvert_fill_1 culvert_fill_4
+BUILD := build
+CULVERT := $(BUILD)/cmake/culvert
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+JOBS ?= $(shell nproc)
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+
+.PHONY: library tools cells views test unit glue signoff check clean
+
+library: tools cells
+
+tools:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release -Wno-dev
+	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+# CELLS
+cells: tools
+	$(CULVERT) cell $(CELLS) --out $(BUILD)
+	$(CULVERT) site --out $(BUILD)
+
+# The committed views are copied from build/ here only; CI never runs this target.
+views: cells
+	mkdir -p lef
+	cp $(BUILD)/lef/*.lef lef/
+
+# TESTS
+unit: tools
+	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+
+glue: cells
+	$(PYTHON) -m pytest -q tests/glue
+
+test: unit glue
+
+# SIGN-OFF
+signoff: cells
+	signoff run signoff/culvert.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

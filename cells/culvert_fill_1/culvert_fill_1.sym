@@ -1,0 +1,3 @@
+cell culvert_fill_1
+kind fill
+sites 1

@@ -1,0 +1,3 @@
+cell culvert_fill_4
+kind fill
+sites 4

@@ -1,0 +1,3 @@
+cell culvert_tap
+kind tap
+sites 3

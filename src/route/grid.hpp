@@ -1,0 +1,93 @@
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "symbolic/cell.hpp"
+
+namespace culvert {
+
+enum class Layer : std::uint8_t { Poly = 0, Cont = 1, Metal1 = 2, Pad = 3 };
+constexpr int kLayerCount = 4;
+constexpr int kNoNet = -1;
+constexpr int kBlocked = -2;  // a conflict that no rip-up can clear
+
+struct Node {
+    int column = 0;
+    int row = 0;
+    Layer layer = Layer::Metal1;
+};
+
+struct Interval {
+    Coord lo = 0, hi = 0;
+};
+
+// A fixed group of nodes that a net must reach: a strap, a gate, the rail, or a pin column.
+struct Terminal {
+    std::vector<int> nodes;
+    bool pick_one = false;  // a pin: any one pad of the column will do
+    std::string what;
+};
+
+// The routing grid of one cell: columns by template rows by layers, with an owner per node.
+class Grid {
+public:
+    Grid(const SymbolicCell& cell, const Tech& tech);
+
+    int columns() const { return columns_; }
+    int rows() const { return rows_; }
+    int size() const { return columns_ * rows_ * kLayerCount; }
+    int index(int column, int row, Layer layer) const;
+    Node node(int index) const;
+    bool inside(int column, int row) const { return column >= 0 && column < columns_ && row >= 0 && row < rows_; }
+
+    bool exists(int index) const { return exists_[index]; }
+    int owner(int index) const { return owner_[index]; }
+    bool fixed(int index) const { return fixed_[index]; }
+    void claim(int index, int net);
+    void release(int index);
+    void release_routed(int net);
+
+    int net_count() const { return static_cast<int>(nets_.size()); }
+    const std::string& net_name(int net) const { return nets_.at(net); }
+    int net_id(const std::string& name) const;
+    const std::vector<Terminal>& terminals(int net) const { return terminals_.at(net); }
+
+    // The one test of whether a node is free for a net, used by the search and by check().
+    // It returns the nets whose shapes would break a rule, kBlocked for a fixed reason.
+    std::vector<int> conflicts(int index, int net) const;
+    bool free(int index, int net) const { return conflicts(index, net).empty(); }
+
+    std::vector<std::pair<int, int>> edges() const;
+    int cost(int from, int to) const;
+
+    // Vertical extent of a node's shape on its own layer, as owned now or as it would be for net.
+    Interval extent(int index, int net) const;
+
+    // Every owned node passes the predicate, and every net is in one piece that holds its terminals.
+    std::vector<std::string> check() const;
+
+    const SymbolicCell& cell() const { return *cell_; }
+
+private:
+    void fix(int index, int net, Interval extent);
+    void build_terminals();
+
+    const SymbolicCell* cell_;
+    int columns_ = 0;
+    int rows_ = 0;
+    Coord wire_half_ = 80, contact_pad_half_ = 130, pin_pad_half_ = 145, poly_half_ = 65, poly_pad_half_ = 150;
+    Coord metal_space_ = 180, poly_space_ = 180;
+    std::vector<std::string> nets_;
+    std::vector<bool> exists_;
+    std::vector<int> owner_;
+    std::vector<bool> fixed_;
+    std::vector<Interval> fixed_extent_;
+    std::vector<std::vector<Terminal>> terminals_;
+    std::vector<int> pin_net_of_column_;
+    int ground_ = kNoNet, power_ = kNoNet;
+};
+
+}  // namespace culvert

@@ -1,0 +1,242 @@
+#include "symbolic/cell.hpp"
+
+#include <algorithm>
+#include <set>
+
+namespace culvert {
+
+namespace {
+
+const char* band_name(int band) { return band == kNmos ? "NMOS" : "PMOS"; }
+
+void set_diffusion_net(DiffusionSite& site, const std::string& net, int column, int band, const std::string& device) {
+    if (site.present && site.net != net)
+        throw Error("column " + std::to_string(column) + " of the " + band_name(band) + " band joins net " +
+                    site.net + " and net " + net + " (device " + device + "); leave a gap or flip a device");
+    site.present = true;
+    site.net = net;
+}
+
+// Contacts of one strap, centred in the room that both neighbouring gates leave.
+void place_contacts(DiffusionSite& site, int band, int column, const Template& grid, const Tech& tech) {
+    const Coord size = tech.rule("Cnt_a");
+    const Coord pitch = size + tech.rule("Cnt_b");
+    const Coord enclosure = tech.rule("Cnt_c");
+
+    Coord lo = std::max(site.left_gate ? site.left_lo : site.right_lo, site.right_gate ? site.right_lo : site.left_lo);
+    Coord hi = std::min(site.left_gate ? site.left_hi : site.right_hi, site.right_gate ? site.right_hi : site.left_hi);
+    lo += enclosure;
+    hi -= enclosure;
+    if (band == kNmos)
+        hi = std::min(hi, grid.nmos_contact_top);
+    else
+        lo = std::max(lo, grid.pmos_contact_bottom);
+
+    const Coord span = hi - lo;
+    if (span < size)
+        throw Error("no diffusion contact fits in column " + std::to_string(column) + " of the " + band_name(band) +
+                    " band (net " + site.net + ")");
+    const int count = static_cast<int>((span - size) / pitch) + 1;
+    const Coord used = size + (count - 1) * pitch;
+    const Coord start = lo + snap_down((span - used) / 2, tech.rule("grid"));
+    for (int k = 0; k < count; ++k)
+        site.contacts.push_back(start + k * pitch + size / 2);
+}
+
+// The strap covers its contacts and every track wire that would come closer than M1.b.
+void place_strap(DiffusionSite& site, int band, const Template& grid, const Tech& tech) {
+    const Coord half = tech.rule("Cnt_a") / 2;
+    const Coord wire = tech.rule("M1_a") / 2;
+    const Coord space = tech.rule("M1_b");
+    site.strap_lo = site.contacts.front() - half - tech.rule("M1_c1");
+    site.strap_hi = site.contacts.back() + half + tech.rule("M1_c1");
+
+    const bool power = site.net == SymbolicCell::kPower, ground = site.net == SymbolicCell::kGround;
+    site.rail_tied = (band == kNmos && ground) || (band == kPmos && power);
+    if (site.rail_tied) {
+        if (band == kNmos)
+            site.strap_lo = 0;
+        else
+            site.strap_hi = grid.height;
+    }
+
+    bool grown = true;
+    while (grown) {
+        grown = false;
+        for (int row = grid.first_signal_row; row <= grid.last_signal_row; ++row) {
+            const Coord y = grid.row_y(row);
+            if (y - wire < site.strap_hi + space && y + wire > site.strap_lo - space &&
+                (y - wire < site.strap_lo || y + wire > site.strap_hi)) {
+                site.strap_lo = std::min(site.strap_lo, y - wire);
+                site.strap_hi = std::max(site.strap_hi, y + wire);
+                grown = true;
+            }
+        }
+    }
+
+    site.row_lo = grid.top_row + 1;
+    site.row_hi = -1;
+    for (int row = 0; row <= grid.top_row; ++row) {
+        const Coord y = grid.row_y(row);
+        if (y >= site.strap_lo && y <= site.strap_hi) {
+            site.row_lo = std::min(site.row_lo, row);
+            site.row_hi = std::max(site.row_hi, row);
+        }
+    }
+    if (site.row_hi < 0)
+        throw Error("the strap of net " + site.net + " reaches no track");
+}
+
+PinDirection direction_of(char code) {
+    switch (code) {
+        case 'I': return PinDirection::Input;
+        case 'O': return PinDirection::Output;
+        default: return PinDirection::Inout;
+    }
+}
+
+}  // namespace
+
+SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, const Template& grid,
+                            const Tech& tech) {
+    SymbolicCell cell;
+    cell.name = placement.name;
+    cell.kind = placement.kind;
+    cell.least_sites = placement.sites;
+    cell.metal2 = placement.metal2;
+    cell.grid = grid;
+    if (schematic.name != placement.name)
+        throw Error("the symbolic cell " + placement.name + " is read with the schematic of " + schematic.name);
+
+    // PORTS
+    for (const std::string& port : schematic.ports) {
+        Pin pin;
+        pin.name = port;
+        auto found = schematic.directions.find(port);
+        pin.direction = direction_of(found == schematic.directions.end() ? 'B' : found->second);
+        if (port == SymbolicCell::kPower)
+            pin.use = PinUse::Power;
+        else if (port == SymbolicCell::kGround)
+            pin.use = PinUse::Ground;
+        cell.pins.push_back(pin);
+    }
+    for (const char* rail : {SymbolicCell::kPower, SymbolicCell::kGround})
+        if (std::find(schematic.ports.begin(), schematic.ports.end(), rail) == schematic.ports.end())
+            throw Error("the schematic of " + schematic.name + " has no port " + rail);
+    cell.nets = schematic.nets();
+
+    if (placement.kind != "logic") {
+        if (!schematic.devices.empty() || !placement.devices.empty())
+            throw Error("the " + placement.kind + " cell " + cell.name + " must have no devices");
+        if (placement.sites <= 0)
+            throw Error("the " + placement.kind + " cell " + cell.name + " needs a width in sites");
+        return cell;
+    }
+
+    // DEVICES ON GATE COLUMNS
+    int last_column = 0;
+    for (const SymDevice& placed : placement.devices)
+        last_column = std::max(last_column, placed.column + 2 * (schematic.device(placed.name).ng - 1) + 1);
+    cell.columns.resize(last_column + 1);
+    for (int c = 0; c <= last_column; ++c)
+        cell.columns[c].gate = c % 2 == 1;
+
+    std::set<std::string> placed_devices;
+    for (const SymDevice& placed : placement.devices) {
+        const Device& device = schematic.device(placed.name);
+        const int band = placed.band == 'n' ? kNmos : kPmos;
+        if ((band == kNmos && !device.is_nmos()) || (band == kPmos && !device.is_pmos()))
+            throw Error(placement.name + ": device " + device.name + " (" + device.model + ") is placed in the " +
+                        band_name(band) + " band");
+        const Coord finger = device.finger_width();
+        const Coord room = band == kNmos ? grid.nmos_top - grid.nmos_bottom : grid.pmos_top - grid.pmos_bottom;
+        if (finger > room)
+            throw Error(placement.name + ": device " + device.name + " has fingers of " + format_um(finger) +
+                        " um, wider than the " + band_name(band) + " band's " + format_um(room) + " um");
+        if (finger % tech.rule("grid") != 0)
+            throw Error(placement.name + ": device " + device.name + " has a finger width off the grid");
+        placed_devices.insert(device.name);
+
+        const Coord lo = band == kNmos ? grid.nmos_bottom : grid.pmos_top - finger;
+        const Coord hi = band == kNmos ? grid.nmos_bottom + finger : grid.pmos_top;
+        for (int f = 0; f < device.ng; ++f) {
+            const int column = placed.column + 2 * f;
+            GateSite& gate = cell.columns[column].gates[band];
+            if (gate.present)
+                throw Error(placement.name + ": devices " + gate.device + " and " + device.name +
+                            " share gate column " + std::to_string(column));
+            // The gate poly reaches past the band's last grid row, so a route that leaves from that row joins it.
+            Coord poly_lo = lo - tech.rule("Gat_c"), poly_hi = hi + tech.rule("Gat_c");
+            if (band == kNmos)
+                poly_hi = std::max(poly_hi, grid.row_y(grid.nmos_rows[1]) + tech.rule("Gat_a") / 2);
+            else
+                poly_lo = std::min(poly_lo, grid.row_y(grid.pmos_rows[0]) - tech.rule("Gat_a") / 2);
+            gate = {true, device.name, device.gate, device.l, lo, hi, poly_lo, poly_hi};
+
+            const bool source_left = (f % 2 == 0) != placed.flip;
+            const std::string& left = source_left ? device.source : device.drain;
+            const std::string& right = source_left ? device.drain : device.source;
+            DiffusionSite& left_site = cell.columns[column - 1].diffusions[band];
+            DiffusionSite& right_site = cell.columns[column + 1].diffusions[band];
+            set_diffusion_net(left_site, left, column - 1, band, device.name);
+            set_diffusion_net(right_site, right, column + 1, band, device.name);
+            left_site.right_gate = true;
+            left_site.right_lo = lo;
+            left_site.right_hi = hi;
+            right_site.left_gate = true;
+            right_site.left_lo = lo;
+            right_site.left_hi = hi;
+        }
+    }
+    for (const Device& device : schematic.devices)
+        if (!placed_devices.count(device.name))
+            throw Error(placement.name + ": device " + device.name + " of the schematic is not placed");
+
+    // CONTACTS AND STRAPS
+    std::map<std::string, int> uses;
+    for (const std::string& port : schematic.ports)
+        uses[port] += 2;
+    for (const Column& column : cell.columns)
+        for (int band : {kNmos, kPmos}) {
+            if (column.gates[band].present)
+                ++uses[column.gates[band].net];
+            if (column.diffusions[band].present)
+                ++uses[column.diffusions[band].net];
+        }
+    for (int c = 0; c <= last_column; ++c)
+        for (int band : {kNmos, kPmos}) {
+            DiffusionSite& site = cell.columns[c].diffusions[band];
+            if (!site.present)
+                continue;
+            site.contacted = uses[site.net] > 1;
+            const bool end = !(site.left_gate && site.right_gate);
+            if (site.contacted) {
+                place_contacts(site, band, c, grid, tech);
+                place_strap(site, band, grid, tech);
+                if (end)
+                    site.extension = tech.rule("Cnt_a") / 2 + tech.rule("Cnt_c");
+            }
+        }
+
+    // PINS
+    for (const SymPin& pin : placement.pins) {
+        if (std::find(schematic.ports.begin(), schematic.ports.end(), pin.net) == schematic.ports.end())
+            throw Error(placement.name + ": pin " + pin.net + " is not a port of the schematic");
+        if (pin.net == SymbolicCell::kPower || pin.net == SymbolicCell::kGround)
+            throw Error(placement.name + ": the rails need no pin column");
+        if (pin.column < 0 || pin.column > last_column)
+            throw Error(placement.name + ": pin " + pin.net + " is on column " + std::to_string(pin.column) +
+                        ", outside the cell's columns 0 to " + std::to_string(last_column));
+        for (const auto& [other, column] : cell.pin_columns)
+            if (column == pin.column)
+                throw Error(placement.name + ": pins " + other + " and " + pin.net + " share column " +
+                            std::to_string(column));
+        cell.pin_columns[pin.net] = pin.column;
+    }
+    for (const std::string& port : schematic.ports)
+        if (port != SymbolicCell::kPower && port != SymbolicCell::kGround && !cell.pin_columns.count(port))
+            throw Error(placement.name + ": port " + port + " has no pin column");
+    return cell;
+}
+
+}  // namespace culvert

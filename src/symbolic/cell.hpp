@@ -1,0 +1,63 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "geometry/layout.hpp"
+#include "netlist/cdl.hpp"
+#include "symbolic/sym.hpp"
+#include "symbolic/template.hpp"
+#include "tech/tech.hpp"
+
+namespace culvert {
+
+enum Band { kNmos = 0, kPmos = 1 };
+
+struct GateSite {
+    bool present = false;
+    std::string device;
+    std::string net;
+    Coord length = 0;
+    Coord activ_lo = 0, activ_hi = 0;
+    Coord poly_lo = 0, poly_hi = 0;
+};
+
+struct DiffusionSite {
+    bool present = false;
+    std::string net;
+    bool contacted = false;
+    bool rail_tied = false;  // the strap runs into the rail of its band
+    bool left_gate = false, right_gate = false;
+    Coord left_lo = 0, left_hi = 0, right_lo = 0, right_hi = 0;  // Activ beside each gate
+    std::vector<Coord> contacts;                                 // centres
+    Coord strap_lo = 0, strap_hi = 0;
+    int row_lo = 0, row_hi = -1;  // grid rows that the strap holds
+    Coord extension = 0;          // Activ past the column centre at the end of a run
+};
+
+struct Column {
+    bool gate = false;
+    GateSite gates[2];
+    DiffusionSite diffusions[2];
+};
+
+struct SymbolicCell {
+    std::string name;
+    std::string kind;
+    int least_sites = 0;
+    bool metal2 = false;
+    Template grid;
+    std::vector<Column> columns;
+    std::vector<std::string> nets;
+    std::map<std::string, int> pin_columns;
+    std::vector<Pin> pins;
+
+    static constexpr const char* kGround = "VSS";
+    static constexpr const char* kPower = "VDD";
+};
+
+SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, const Template& grid,
+                            const Tech& tech);
+
+}  // namespace culvert

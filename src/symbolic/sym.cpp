@@ -1,0 +1,95 @@
+#include "symbolic/sym.hpp"
+
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "geometry/base.hpp"
+
+namespace culvert {
+
+namespace {
+
+int parse_count(const std::string& word, const std::string& where) {
+    try {
+        std::size_t used = 0;
+        int value = std::stoi(word, &used);
+        if (used == word.size() && value >= 0)
+            return value;
+    } catch (const std::exception&) {
+    }
+    throw Error(where + "'" + word + "' is not a whole number");
+}
+
+}  // namespace
+
+SymCell read_sym(const std::string& path) {
+    std::ifstream in(path);
+    if (!in)
+        throw Error("cannot read the symbolic cell " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return parse_sym(text.str(), path);
+}
+
+SymCell parse_sym(const std::string& text, const std::string& source_name) {
+    SymCell cell;
+    std::istringstream lines(text);
+    std::string line;
+    int number = 0;
+    std::set<std::string> devices, pins;
+
+    while (std::getline(lines, line)) {
+        ++number;
+        const std::string where = source_name + ":" + std::to_string(number) + ": ";
+        if (auto hash = line.find('#'); hash != std::string::npos)
+            line.erase(hash);
+        std::istringstream fields(line);
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;)
+            words.push_back(word);
+        if (words.empty())
+            continue;
+
+        const std::string& key = words[0];
+        if (key == "cell" && words.size() == 2) {
+            cell.name = words[1];
+        } else if (key == "kind" && words.size() == 2) {
+            if (words[1] != "logic" && words[1] != "tap" && words[1] != "fill")
+                throw Error(where + "kind must be logic, tap or fill, not '" + words[1] + "'");
+            cell.kind = words[1];
+        } else if (key == "sites" && words.size() == 2) {
+            cell.sites = parse_count(words[1], where);
+        } else if (key == "metal2" && words.size() == 2 && (words[1] == "yes" || words[1] == "no")) {
+            cell.metal2 = words[1] == "yes";
+        } else if (key == "device" && (words.size() == 4 || (words.size() == 5 && words[4] == "flip"))) {
+            SymDevice device;
+            device.name = words[1];
+            if (words[2] != "n" && words[2] != "p")
+                throw Error(where + "band must be n or p, not '" + words[2] + "'");
+            device.band = words[2][0];
+            device.column = parse_count(words[3], where);
+            if (device.column % 2 != 1)
+                throw Error(where + "device " + device.name + " starts on column " + words[3] +
+                            ", which is a diffusion column (gates are odd)");
+            device.flip = words.size() == 5;
+            device.line = number;
+            if (!devices.insert(device.name).second)
+                throw Error(where + "device " + device.name + " is placed twice");
+            cell.devices.push_back(device);
+        } else if (key == "pin" && words.size() == 3) {
+            SymPin pin{words[1], parse_count(words[2], where), number};
+            if (!pins.insert(pin.net).second)
+                throw Error(where + "pin " + pin.net + " is given twice");
+            cell.pins.push_back(pin);
+        } else {
+            throw Error(where + "cannot read '" + line + "'");
+        }
+    }
+
+    if (cell.name.empty())
+        throw Error(source_name + ": no cell line");
+    return cell;
+}
+
+}  // namespace culvert

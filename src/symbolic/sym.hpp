@@ -1,0 +1,36 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace culvert {
+
+// Placement of one cell: devices on gate columns and the pin column of each port.
+// Columns count from 0 at the left; even columns are diffusion, odd ones are gates.
+struct SymDevice {
+    std::string name;
+    char band = 'n';    // 'n' or 'p'
+    int column = 1;     // first gate column; a device with ng fingers takes ng gate columns
+    bool flip = false;  // drain on the left of the first finger instead of source
+    int line = 0;
+};
+
+struct SymPin {
+    std::string net;
+    int column = 0;
+    int line = 0;
+};
+
+struct SymCell {
+    std::string name;
+    std::string kind = "logic";  // logic, tap or fill
+    int sites = 0;               // width of a tap or fill cell, or the least width of a logic cell
+    bool metal2 = false;
+    std::vector<SymDevice> devices;
+    std::vector<SymPin> pins;
+};
+
+SymCell read_sym(const std::string& path);
+SymCell parse_sym(const std::string& text, const std::string& source_name);
+
+}  // namespace culvert

@@ -1,0 +1,15 @@
+#pragma once
+
+#include <string>
+
+#include "geometry/layout.hpp"
+#include "tech/tech.hpp"
+
+namespace culvert {
+
+// GDS property attribute that carries the net name of a shape.
+constexpr int kNetProperty = 1;
+
+void write_gds(const CellLayout& cell, const Tech& tech, const std::string& path);
+
+}  // namespace culvert
