@@ -103,7 +103,26 @@ Coord Compactor::needed_step(const CompactionInput& input, const ColumnShape& a,
     return step;
 }
 
+void Compactor::validate(const CompactionInput& input) const {
+    const int n = input.columns;
+    if (n <= 0)
+        throw Error("compaction needs at least one column");
+    if (!input.least_step.empty() && static_cast<int>(input.least_step.size()) != n - 1)
+        throw Error("compaction has " + std::to_string(input.least_step.size()) + " least steps for " +
+                    std::to_string(n) + " columns");
+    for (const ColumnShape& shape : input.shapes)
+        if (shape.column < 0 || shape.column >= n || shape.x_lo > shape.x_hi || shape.y_lo > shape.y_hi)
+            throw Error("compaction has a shape on column " + std::to_string(shape.column) + " of " +
+                        std::to_string(n) + " or with its edges swapped");
+    for (int column : input.pin_columns)
+        if (column < 0 || column >= n)
+            throw Error("compaction has a pin on column " + std::to_string(column) + " of " + std::to_string(n));
+    if (input.site <= 0 || input.track_pitch <= 0)
+        throw Error("compaction needs a site and a track pitch");
+}
+
 CompactionResult Compactor::solve(const CompactionInput& input) const {
+    validate(input);
     using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::directedS, boost::no_property,
                                         boost::property<boost::edge_weight_t, Coord>>;
     const int n = input.columns;
@@ -149,9 +168,11 @@ CompactionResult Compactor::solve(const CompactionInput& input) const {
     std::sort(pins.begin(), pins.end());
     for (int column : pins) {
         const Coord x = result.x[column];
-        const Coord track = input.track_offset + snap_up(std::max<Coord>(0, x - input.track_offset), input.track_pitch);
-        if (track != x) {
-            pinned[column] = track;
+        const Coord reach = x - input.track_tolerance - input.track_offset;
+        const Coord track = input.track_offset + snap_up(std::max<Coord>(0, reach), input.track_pitch);
+        const Coord wanted = std::max(x, track - input.track_tolerance);
+        if (wanted != x) {
+            pinned[column] = wanted;
             result = longest();
         }
     }
@@ -159,6 +180,10 @@ CompactionResult Compactor::solve(const CompactionInput& input) const {
 }
 
 std::vector<SpacingViolation> Compactor::violations(const CompactionInput& input, const std::vector<Coord>& x) const {
+    validate(input);
+    if (static_cast<int>(x.size()) != input.columns)
+        throw Error("spacing check has " + std::to_string(x.size()) + " positions for " +
+                    std::to_string(input.columns) + " columns");
     std::vector<SpacingViolation> found;
     for (const ColumnShape& a : input.shapes)
         for (const ColumnShape& b : input.shapes) {

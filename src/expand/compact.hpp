@@ -39,6 +39,7 @@ struct CompactionInput {
     Coord site = 480;
     Coord track_pitch = 480;
     Coord track_offset = 240;
+    Coord track_tolerance = 0;  // how far a pin column may sit from the track that its pad holds
 };
 
 struct Spacing {
@@ -72,6 +73,8 @@ public:
     Coord edge_margin(Piece piece) const;
 
 private:
+    void validate(const CompactionInput& input) const;
+
     // Least distance from the centre of a's column to that of b's, or a negative number for none.
     Coord needed_step(const CompactionInput& input, const ColumnShape& a, const ColumnShape& b,
                       std::string* rule) const;

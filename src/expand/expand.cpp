@@ -2,8 +2,6 @@
 
 #include <algorithm>
 #include <map>
-#include <cstdio>
-#include <cstdlib>
 
 namespace culvert {
 
@@ -96,6 +94,7 @@ CompactionInput compaction_input(const Grid& grid, const Tech& tech) {
     input.site = t.site_width;
     input.track_pitch = t.metal2_pitch;
     input.track_offset = t.metal2_offset;
+    input.track_tolerance = size.pin_pad_x - tech.rule("V1_a") / 2 - tech.rule("V1_c");
     for (const auto& entry : cell.pin_columns)
         input.pin_columns.push_back(entry.second);
 
@@ -233,20 +232,6 @@ CellLayout expand(const Grid& grid, const Tech& tech) {
         throw Error(cell.name + ": compaction left " + broken.front().rule + " broken between columns " +
                     std::to_string(broken.front().left_column) + " and " + std::to_string(broken.front().right_column));
     const std::vector<Coord>& x = placed.x;
-    if (std::getenv("CULVERT_DEBUG")) {
-        for (std::size_t c = 0; c < x.size(); ++c) fprintf(stderr, "x[%zu]=%lld ", c, (long long)x[c]);
-        fprintf(stderr, "width=%lld\n", (long long)placed.width);
-        for (int a = 0; a < input.columns; ++a) for (int b = a + 1; b < input.columns; ++b) {
-            Coord best = -1; std::string why;
-            for (const ColumnShape& p : input.shapes) for (const ColumnShape& q : input.shapes) {
-                if (p.column != a || q.column != b) continue;
-                std::vector<Coord> xs(input.columns, 0); xs[b] = -1000000;
-                auto v = compactor.violations(CompactionInput{input.columns, {p, q}, input.joins, {}, {}, 0}, xs);
-                if (!v.empty() && v[0].needed > best) { best = v[0].needed; why = v[0].rule + " pieces " + std::to_string((int)p.piece) + "/" + std::to_string((int)q.piece) + " nets " + std::to_string(p.net) + "/" + std::to_string(q.net); }
-            }
-            if (best >= 0 && (b - a) <= 2) fprintf(stderr, "  %d->%d needs %lld (%s)\n", a, b, (long long)best, why.c_str());
-        }
-    }
 
     CellLayout layout;
     layout.name = cell.name;

@@ -121,7 +121,7 @@ void make_cell(const Options& options, const Tech& tech, const std::string& name
     fs::create_directories(out / "gds");
     write_gds(layout, tech, (out / "gds" / (name + ".gds")).string());
     write_text(out / "lef" / (name + ".lef"),
-               lef_text(layout, class_of(cell), "culvert_site", (folder / (name + ".sym")).generic_string()));
+               lef_text(layout, class_of(cell), "culvert_site", name + ".cdl and " + name + ".sym"));
     write_text(out / "svg" / (name + ".svg"), svg_text(layout));
     std::cout << name << ": " << format_um(layout.width) << " x " << format_um(layout.height) << " um";
     if (cell.kind == "logic")

@@ -3,8 +3,6 @@
 #include <algorithm>
 #include <limits>
 #include <set>
-#include <cstdio>
-#include <cstdlib>
 
 #include <boost/graph/adjacency_list.hpp>
 #include <boost/graph/astar_search.hpp>
@@ -222,21 +220,6 @@ RouteResult Router::run() {
             } else {
                 failed = net;
                 break;
-            }
-        }
-        if (std::getenv("CULVERT_DEBUG")) {
-            fprintf(stderr, "pass %d failed %s\n", result.passes, failed == kNoNet ? "-" : grid_.net_name(failed).c_str());
-            for (int layer = 0; layer < kLayerCount; ++layer) {
-                fprintf(stderr, "layer %d\n", layer);
-                for (int r = grid_.rows() - 1; r >= 0; --r) {
-                    fprintf(stderr, "%2d ", r);
-                    for (int c = 0; c < grid_.columns(); ++c) {
-                        int i = grid_.index(c, r, static_cast<Layer>(layer));
-                        int o = grid_.owner(i);
-                        fprintf(stderr, "%c", !grid_.exists(i) ? ' ' : o < 0 ? '.' : (grid_.fixed(i) ? 'A' : 'a') + o);
-                    }
-                    fprintf(stderr, "\n");
-                }
             }
         }
         if (failed == kNoNet)

@@ -78,8 +78,12 @@ std::vector<Template::Requirement> Template::stack(const Tech& tech) const {
 std::vector<std::string> Template::stack_violations(const Tech& tech) const {
     std::vector<std::string> found;
     const Coord grid = tech.rule("grid");
-    const Coord edges[] = {nmos_bottom, nmos_top, pmos_bottom, pmos_top, nmos_contact_top, pmos_contact_bottom,
-                           nwell_bottom, nwell_top, psd_bottom, psd_top, ptap_top, ntap_bottom, ntap_top};
+    const Coord edges[] = {height,          site_width,      track_pitch,         rail_width / 2,
+                           nmos_bottom,     nmos_top,        pmos_bottom,         pmos_top,
+                           nmos_contact_top, pmos_contact_bottom, nwell_bottom,   nwell_top,
+                           psd_bottom,      psd_top,         ptap_bottom,         ptap_top,
+                           ptap_psd_bottom, ptap_psd_top,    ntap_bottom,         ntap_top,
+                           tap_inset,       tap_contact_offset, metal2_pitch,     metal2_offset};
     for (Coord edge : edges)
         if (edge % grid != 0)
             found.push_back("template edge at " + format_um(edge) + " um is off the " + format_um(grid) + " um grid");
