@@ -13,7 +13,7 @@ endif
 library: tools cells
 
 tools:
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release -Wno-dev
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/cmake -j $(JOBS)
 
 # CELLS

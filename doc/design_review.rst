@@ -1,0 +1,102 @@
+Design review findings
+======================
+
+The plan was reviewed before design work started, and a second review of the plan followed. This table keeps each finding with the case that fails, what we changed, and the test or run that covers it now. A finding whose part is not built yet names the step of the order of work that brings it, and its open items stand in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - serious
+     - With 1.3 um NMOS and 1.9 um PMOS fingers only two poly-contact rows fit in the channel, and pads on adjacent rows of one column are 0.12 um apart (Gat.b 0.18), so split gates cannot be drawn.
+     - Channel tracks 4, 5 and 6 for poly contacts, split gates only on tracks 4 and 6, tracks 1 and 11 kept for rail straps. The grid predicate refuses contacts on adjacent rows of a column. The bands moved once more with the second review (case 2 below).
+     - ``test_template`` recomputes the stack from the kit's rule file. ``signoff run`` drc passes on culvert_mux2_1, whose gate columns 5 and 7 are split. culvert_ebufn_4 comes in step 3.
+   * - R2
+     - serious
+     - A row that starts with a logic cell leaves P+ Activ 0.105 um from the row end, under NW.c and pSD.c, and the first tap can sit 30 um in.
+     - culvert_tap is also the endcap, and its ntap stays 0.24 um from its sides. ``signoff/culvert.toml`` names it as tap and endcap.
+     - The tap's strips are checked by the glue test ``test_layouts``. The routed block, with logic cells next to the endcaps, is step 4.
+   * - R3
+     - serious
+     - A vertical Metal2 power strap takes the only access track of every pin under it.
+     - No straps on Metal2 to Metal4 in the block flow.
+     - The routed block of step 4.
+   * - R4
+     - serious
+     - Generators wrote into the committed view folders, so the rebuilt check compared a file with itself.
+     - ``culvert`` writes ``build/`` only. ``make views`` copies LEF into ``lef/`` and CI never runs it.
+     - The glue test ``test_rebuilt_lef`` moves pin A of culvert_inv_2 in a copy of its ``.sym`` and shows that the rebuilt LEF no longer equals the committed one. ``signoff run`` rebuilt compares ``lef/`` with ``build/lef/``.
+   * - R5
+     - moderate
+     - Side states where the output cannot move make the measure fail, so no Liberty is written.
+     - Only side states where the output depends on the pin.
+     - The characterisation issue (step 2).
+   * - R6
+     - serious
+     - The internal high level was read after the restorer had pulled N to VDD.
+     - The pass level is read with NB held at VDD, and the restored level is a figure of its own.
+     - The pass-mux study, step 6.
+   * - R7
+     - moderate
+     - In the static muxes N falls when the selected input rises, so the figure read 0 V.
+     - Each figure is taken on the edge that drives N high.
+     - The pass-mux study, step 6.
+   * - R8
+     - serious
+     - The pass mux is slowest in the cold, while the CI slow corner was hot, and the characteriser read only the locked corners.
+     - The CI slow corner is slow_1p08V_m40C, which is in the locked limits. ``make temps`` adds the other three.
+     - The characterisation issue and ``make temps`` (step 7).
+   * - R9
+     - serious
+     - Neither LVS fault could fail LVS: the router's own grid check would stop the patched build, and CMake in a copied build folder compiles the original sources.
+     - One predicate (``Grid::conflicts``) serves both the A* vertex filter and the finished-grid check (``Grid::check``).
+     - ``test_router`` counts node owners from the router's result without calling the predicate, and walks each net with its own neighbour rule. The fault entries come with step 3.
+   * - R10
+     - serious
+     - Characterising every side state of mux4_1 would take about 89 minutes of CI on 2 cores.
+     - Screening at two grid points, ``num_threads=1`` in every deck.
+     - The characterisation issue.
+   * - R11
+     - serious
+     - With stand-in cells, pSD reaching the VDD edge met the tap's ntap in the flipped row, NMOS Activ sat too close to the tap's ptap, full-width tap strips broke NW.e and pSD.c1 at row ends, and strip contacts merged into bars.
+     - pSD from 2.40 to 4.86 in every cell, tap strips 0.24 um in from the sides, strip contacts at x = 0.16 + 0.48 k. The NMOS band start moved again with the second review.
+     - ``signoff run`` drc and abutment pass on all seven cells with real transistors (``make check``, the run of ``doc/budget.rst``).
+
+Second review
+-------------
+
+The three cases below were found by reading the plan. Each was tried with the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - Liberty writes the S arc of culvert_mux2_1 from its slowest side state only, so hold analysis after the mux sees the slower path and passes where the faster path fails.
+     - Side states that differ by more than 5 % are written as arcs of their own with ``when``, and the S arcs are split by sense (``doc/spec.rst``, characterisation rules).
+     - Not built yet. ``brief:arcs:hold_side_states`` in ``signoff/pending`` until the characterisation issue.
+   * - 2
+     - serious
+     - With the plan's bands a gate ends 0.03 um from the ptap of a tap across the VSS rail (Gat.d 0.07), its channel is 0.18 um from that tap's pSD (pSD.j 0.30), and pSD passes the PMOS channel by 0.22 um (pSD.i 0.30). The stand-in run had no gates.
+     - NMOS band from 0.48 (fingers up to 0.98) and PMOS band up to 4.56 (fingers up to 1.82). The stack table of ``doc/spec.rst`` holds both edges.
+     - ``test_template`` keeps the plan's bands as a case that must fail with Gat.d, pSD.j and pSD.i. A copy of the generator with the plan's bands, run through ``signoff run signoff/culvert.toml --only drc,abutment``, failed drc with pSD.i in culvert_inv_2, culvert_mux2_1, culvert_tiehi and culvert_tielo, and abutment with pSD.j, Gat.d and Cnt.f where a gate faces the tap. With the new bands both checks pass in ``make check``.
+   * - 3
+     - serious
+     - With A0 and A1 swapped in the CDL, the layout follows the CDL and passes LVS, and a Verilog taken from the extracted cell describes the same wrong cell, so the logic check passes. The planted swap in the ``.sym`` file cannot show it, because that file holds no wires.
+     - A function file written for each cell is the source of the Liberty and Verilog functions, and the planted fault swaps A0 and A1 in the CDL.
+     - Not built yet. ``brief:logic:function_source`` and ``brief:fault:mux2_pin_swap`` in ``signoff/pending`` until the characterisation issue.

@@ -1,0 +1,234 @@
+culvert-mux specification
+=========================
+
+Every cell of the library sits on one row template, 5.04 um tall, that is taller than the kit's 3.78 um row. The extra height buys wide fingers in the series stacks of muxes and tri-state drivers and a channel of three poly-contact tracks between the NMOS and PMOS bands. The template does not abut sg13g2_stdcell, so the library carries its own inverter, ties, tap and fill cells.
+
+All numbers below are in um, measured from the cell's lower edge, unless a unit is given. Rule names are the kit's (SG13G2 layout rules, as coded in the KLayout rule file ``sg13g2_tech_default.json`` of the PDK).
+
+Template
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - height
+     - 5.04, twelve Metal1 tracks of 0.42 (track k at y = 0.42 k)
+   * - site
+     - ``culvert_site``, 0.48 x 5.04; a cell is a whole number of sites wide
+   * - rails
+     - Metal1, 0.44 wide, centred on y = 0 (VSS) and y = 5.04 (VDD), across the whole cell
+   * - signal rows
+     - tracks 2 to 10 (y = 0.84 to 4.20); tracks 1 and 11 only carry straps into their own rail
+   * - NMOS band
+     - Activ from 0.48 to 1.46, fingers up to 0.98, each device drawn from the band's lower edge
+   * - channel
+     - tracks 4, 5 and 6 (y = 1.68, 2.10, 2.52) for poly contacts, poly and Metal1 crossings
+   * - PMOS band
+     - Activ from 2.74 to 4.56, fingers up to 1.82, each device drawn from the band's upper edge
+   * - diffusion contacts
+     - NMOS contacts end at or below 1.37, PMOS contacts start at or above 2.83, so that a strap keeps M1.b from wires on tracks 4 and 6
+   * - NWell
+     - from 2.10 to 5.43 (0.39 past the top edge), across the whole cell
+   * - pSD
+     - from 2.40 to 4.86 in every cell, the tap cell included, across the whole cell
+   * - cell sides
+     - every shape but the rails, NWell and pSD keeps half of its layer's spacing from the left and right edges (Activ 0.105, GatPoly, Cont and Metal1 0.09)
+   * - pin columns
+     - each signal pin has a Metal1 pad of 0.32 x 0.29 whose centre lies within 0.055 of a Metal2 track at x = 0.24 + 0.48 k, so that a Via1 with its enclosure lands on the track inside the pad
+
+Vertical stack
+~~~~~~~~~~~~~~
+
+The stack below is recomputed from the kit's rule file by ``culvert stack`` and by the unit test ``test_template``. The generator refuses to draw a cell when any line of it fails. A gate facing a tap across a rail is part of the stack, because the tap's ptap and ntap strips straddle the row boundary into the flipped row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - between
+     - drawn
+     - rule value
+   * - M1.b
+     - VSS rail and a wire on track 2; a wire on track 10 and the VDD rail
+     - 0.54
+     - 0.18
+   * - Act.b
+     - NMOS Activ and the tap's ptap (top at 0.15)
+     - 0.33
+     - 0.21
+   * - Gat.d
+     - NMOS gate end cap (Gat.c 0.18 below Activ) and the tap's ptap
+     - 0.15
+     - 0.07
+   * - pSD.j, pSD.d
+     - NMOS gate or Activ and the tap's pSD (top at 0.18)
+     - 0.30
+     - 0.30, 0.18
+   * - pSD.c1, pSD.a
+     - the ptap's pSD enclosure and height
+     - 0.03, 0.36
+     - 0.03, 0.31
+   * - Cnt.c, Cnt.g2
+     - a ptap contact centred on the VSS edge, in Activ and in pSD
+     - 0.07, 0.10
+     - 0.07, 0.09
+   * - Cnt.c
+     - NMOS Activ top and the highest diffusion contact
+     - 0.09
+     - 0.07
+   * - M1.b
+     - an NMOS strap and a wire on track 4
+     - 0.18
+     - 0.18
+   * - Cnt.e, Gat.d
+     - a poly contact and its pad on track 4, and NMOS Activ
+     - 0.14, 0.07
+     - 0.14, 0.07
+   * - Gat.b
+     - poly pads on tracks 4 and 6 of one gate column
+     - 0.54
+     - 0.18
+   * - Cnt.e, Gat.d
+     - a poly contact and its pad on track 6, and PMOS Activ
+     - 0.14, 0.07
+     - 0.14, 0.07
+   * - M1.b
+     - a PMOS strap and a wire on track 6
+     - 0.18
+     - 0.18
+   * - Cnt.c
+     - PMOS Activ bottom and the lowest diffusion contact
+     - 0.09
+     - 0.07
+   * - NW.c, NW.d
+     - NWell and PMOS Activ, NWell and NMOS Activ
+     - 0.64, 0.64
+     - 0.31, 0.31
+   * - NW.e, NW.f
+     - NWell and the tap's ntap, NWell and the ptap
+     - 0.24, 1.95
+     - 0.24, 0.24
+   * - pSD.c, pSD.i
+     - pSD and PMOS Activ or gate, below and above
+     - 0.34, 0.30
+     - 0.18, 0.30
+   * - pSD.d, pSD.j
+     - pSD and NMOS Activ or gate
+     - 0.94
+     - 0.18, 0.30
+   * - pSD.d1
+     - pSD and the ntap (bottom at 4.89), and the ntap and the flipped row's pSD (at 5.22)
+     - 0.03, 0.03
+     - 0.03
+   * - pSD.b
+     - pSD of this row and of the flipped row above
+     - 0.36
+     - 0.31
+   * - Cnt.g1, Cnt.c
+     - an ntap contact centred on the VDD edge, to pSD and in Activ
+     - 0.10, 0.07
+     - 0.09, 0.07
+   * - Act.b, Gat.d
+     - PMOS Activ or its gate end cap and the tap's ntap
+     - 0.33, 0.15
+     - 0.21, 0.07
+   * - Act.b
+     - PMOS Activ of this row and of the flipped row above
+     - 0.96
+     - 0.21
+
+Two poly contacts are never placed on adjacent channel tracks of one column, because their 0.30 um pads would be 0.12 um apart, under Gat.b. A gate column can therefore carry contacts on tracks 4 and 6 together, which splits its NMOS and PMOS gates (S and S_N in culvert_mux2_1, TE and TE_B in the drivers).
+
+The bands moved from the plan's first values (NMOS from 0.36, PMOS up to 4.64) to the values above. With the first values a gate faces a tap across the rail with 0.03 um to its ptap (Gat.d 0.07) and pSD passes the PMOS gate by 0.22 um (pSD.i 0.30). The design review table has the run that showed it.
+
+Routing grid
+~~~~~~~~~~~~
+
+Columns alternate between diffusion and gate columns. The router works on GatPoly, Metal1, poly contacts and pin pads. Poly runs only in gate columns and, across the channel, in diffusion columns. Poly contacts sit on channel tracks of gate columns. Tracks 1 and 11 carry only straps into their own rail. Metal2 is not used in the cells of this release.
+
+Tap and fill cells
+------------------
+
+``culvert_tap`` is 3 sites (1.44) wide and has no devices. Its ptap Activ runs from -0.15 to 0.15 under a pSD strip from -0.18 to 0.18, and its ntap Activ from 4.89 to 5.19. Both strips stay 0.24 in from the cell's sides (NW.e at a row end). The contacts on them have their left edges at x = 0.16 + 0.48 k, so the contacts of taps in adjacent rows either coincide or stay a contact pitch apart and never merge into bars.
+
+Tap policy: a ``culvert_tap`` in every row at a pitch of at most 15 um, and one at each end of every row as the endcap. Every N+ diffusion then lies within 15 um of a ptap (LU.b allows 20 um), and the row ends get NWell and pSD enclosure from the tap.
+
+``culvert_fill_1`` and ``culvert_fill_4`` carry the rails, NWell and pSD only. A gap of one site between two cells leaves an NWell notch of 0.48 um, under NW.b (0.62), so every gap of a routed row is filled.
+
+Cells
+-----
+
+A cell is named ``culvert_FUNCTION_DRIVE``. Pin names follow the kit, so that a block designer can exchange a kit cell for ours by name, and the supplies are VDD and VSS. Every cell uses only ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - function
+     - devices (W in um)
+   * - culvert_inv_2
+     - A, Y
+     - Y = !A
+     - NMOS 2 x 0.98, PMOS 2 x 1.82
+   * - culvert_mux2_1
+     - A0, A1, S, X
+     - X = S ? A1 : A0
+     - select inverter 0.50 / 0.80, two gated stacks of 0.74 / 1.30, output inverter 0.98 / 1.82
+   * - culvert_tiehi
+     - L_HI
+     - L_HI = 1
+     - 4 devices; the output PMOS gate is driven, not tied to a rail
+   * - culvert_tielo
+     - L_LO
+     - L_LO = 0
+     - 4 devices; the output NMOS gate is driven, not tied to a rail
+   * - culvert_tap
+     - none
+     - ntap and ptap, also the endcap
+     - none
+   * - culvert_fill_1, culvert_fill_4
+     - none
+     - rails, NWell and pSD
+     - none
+
+culvert_mux2_1 is sized for this template, not copied from the kit. Its select devices sit next to X_N in both stacks, so gate columns 5 and 7 each carry S in one band and S_N in the other, split on tracks 4 and 6.
+
+The function column of this table is the source of each cell's function. The Liberty and Verilog views will take their functions from a function file written for each cell, never from the schematic or the layout, so that a wrong schematic cannot agree with its own views.
+
+Characterisation rules
+----------------------
+
+These come with the characterisation issue and are fixed here so that the tables serve hold as well as setup.
+
+- An arc runs only in side states where the output depends on its pin.
+- Where the side states of an arc differ in delay by more than 5 %, each state is written as its own arc with ``when``, and the S arcs of a mux are split by sense, so that timing analysis can take the least delay for hold and the greatest for setup.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - run by
+   * - typ_1p20V_27C
+     - tt
+     - 1.20 V
+     - 27 C
+     - CI (locked limits)
+   * - slow_1p08V_m40C
+     - ss
+     - 1.08 V
+     - -40 C
+     - CI (locked limits)
+   * - slow_1p08V_125C, slow_1p08V_150C, fast_1p32V_m40C
+     - ss, ss, ff
+     - 1.08, 1.08, 1.32 V
+     - 125, 150, -40 C
+     - ``make temps``, not built yet

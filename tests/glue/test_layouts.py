@@ -1,0 +1,231 @@
+import re
+
+import klayout.db as db
+import pytest
+
+import layout_facts as facts
+from layout_facts import ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, PSD, REPO
+
+CELLS = ["culvert_inv_2", "culvert_mux2_1", "culvert_tiehi", "culvert_tielo",
+         "culvert_tap", "culvert_fill_1", "culvert_fill_4"]
+LOGIC_CELLS = CELLS[:4]
+TAP_CELLS = ["culvert_tap"]
+FILL_CELLS = ["culvert_fill_1", "culvert_fill_4"]
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return facts.kit_rules()
+
+
+def built(name):
+    path = REPO / "build/gds" / f"{name}.gds"
+    assert path.is_file(), f"{path} is missing, run make cells"
+    return facts.read_layout(path)
+
+
+def cdl(name):
+    return facts.cdl_nets(REPO / "cells" / name / f"{name}.cdl")
+
+
+# CELL LIST
+def test_cell_list_matches_makefile():
+    match = re.search(r"^CELLS\s*:=\s*(.+)$", (REPO / "Makefile").read_text(), re.MULTILINE)
+    assert match, "no CELLS line in the Makefile"
+    assert match.group(1).split() == CELLS
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_kind(name):
+    kind = facts.cell_kind(REPO / "cells" / name / f"{name}.sym")
+    expected = "tap" if name in TAP_CELLS else "fill" if name in FILL_CELLS else "logic"
+    assert kind == expected
+
+
+# BUILT CELLS
+@pytest.mark.parametrize("name", CELLS)
+def test_top_cell(name):
+    assert facts.check_top_cell(built(name), name) == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_nets(name):
+    _, nets = cdl(name)
+    assert facts.check_nets(built(name), nets) == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_template(name):
+    assert facts.check_template(built(name)) == []
+
+
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_active_bands(name):
+    assert facts.check_active_bands(built(name)) == []
+
+
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_edge_clearance(name, rules):
+    assert facts.check_edge_clearance(built(name), rules) == []
+
+
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_pin_labels(name):
+    ports, _ = cdl(name)
+    assert facts.check_pin_labels(built(name), ports) == []
+
+
+@pytest.mark.parametrize("name", TAP_CELLS)
+def test_tap(name):
+    assert facts.check_tap(built(name)) == []
+
+
+@pytest.mark.parametrize("name", FILL_CELLS)
+def test_fill(name):
+    assert facts.check_fill(built(name)) == []
+
+
+# HAND-DRAWN FAULTS
+WIDTH = 960
+NETS = {"A", "VDD", "VSS"}
+PORTS = ["A", "VDD", "VSS"]
+VSS_RAIL = db.Box(0, -220, WIDTH, 220)
+NMOS = db.Box(240, 480, 720, 1460)
+GATE = db.Box(415, 300, 545, 4740)
+PIN_A = db.Box(120, 1535, 360, 1825)
+TAP_WIDTH = 1440
+PTAP_CONTACT = db.Box(640, -80, 800, 80)
+
+
+def template_shapes(width=WIDTH):
+    return [
+        (BOUNDARY, db.Box(0, 0, width, 5040), None),
+        (NWELL, db.Box(0, 2100, width, 5430), "VDD"),
+        (PSD, db.Box(0, 2400, width, 4860), None),
+        (METAL1, db.Box(0, -220, width, 220), "VSS"),
+        (METAL1, db.Box(0, 4820, width, 5260), "VDD"),
+        (METAL1_PIN, db.Box(0, -220, width, 220), "VSS"),
+        (METAL1_PIN, db.Box(0, 4820, width, 5260), "VDD"),
+        (METAL1_TEXT, db.Text("VSS", width // 2, 0), None),
+        (METAL1_TEXT, db.Text("VDD", width // 2, 5040), None),
+    ]
+
+
+def logic_shapes():
+    return template_shapes() + [
+        (ACTIV, NMOS, "VSS"),
+        (ACTIV, db.Box(240, 2740, 720, 4560), "VDD"),
+        (GATPOLY, GATE, "A"),
+        (CONT, db.Box(400, 1600, 560, 1760), "A"),
+        (METAL1, PIN_A, "A"),
+        (METAL1_PIN, PIN_A, "A"),
+        (METAL1_TEXT, db.Text("A", 240, 1680), None),
+    ]
+
+
+def tap_shapes():
+    return template_shapes(TAP_WIDTH) + [
+        (ACTIV, db.Box(240, -150, TAP_WIDTH - 240, 150), "VSS"),
+        (ACTIV, db.Box(240, 4890, TAP_WIDTH - 240, 5190), "VDD"),
+        (CONT, PTAP_CONTACT, "VSS"),
+        (CONT, db.Box(640, 4960, 800, 5120), "VDD"),
+    ]
+
+
+def replace(shapes, layer, old, new):
+    kept = [shape for shape in shapes if shape[:2] != (layer, old)]
+    assert len(kept) == len(shapes) - 1
+    return kept + [(layer, new, next(shape[2] for shape in shapes if shape[:2] == (layer, old)))]
+
+
+def write_cell(tmp_path, shapes, name="fault"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    for layer, figure, net in shapes:
+        target = top.shapes(layout.layer(*layer))
+        if net is None:
+            target.insert(figure)
+        else:
+            target.insert(figure, layout.properties_id({facts.NET_ATTRIBUTE: net}))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return facts.read_layout(path)
+
+
+def test_drawn_cells_are_clean(tmp_path, rules):
+    logic = write_cell(tmp_path, logic_shapes())
+    assert facts.check_top_cell(logic, "fault") == []
+    assert facts.check_nets(logic, NETS) == []
+    assert facts.check_template(logic) == []
+    assert facts.check_active_bands(logic) == []
+    assert facts.check_edge_clearance(logic, rules) == []
+    assert facts.check_pin_labels(logic, PORTS) == []
+    assert facts.check_fill(write_cell(tmp_path, template_shapes(), "fill")) == []
+    assert facts.check_tap(write_cell(tmp_path, tap_shapes(), "tap")) == []
+
+
+def test_wrong_top_cell_fails(tmp_path):
+    assert facts.check_top_cell(write_cell(tmp_path, logic_shapes(), "other"), "fault")
+
+
+def test_shape_without_net_fails(tmp_path):
+    shapes = logic_shapes() + [(GATPOLY, db.Box(415, 1800, 545, 2000), None)]
+    faults = facts.check_nets(write_cell(tmp_path, shapes), NETS)
+    assert any("has no net" in fault for fault in faults)
+
+
+def test_unknown_net_fails(tmp_path):
+    shapes = logic_shapes() + [(METAL1, db.Box(400, 2200, 560, 2400), "B")]
+    assert facts.check_nets(write_cell(tmp_path, shapes), NETS)
+
+
+def test_short_rail_fails(tmp_path):
+    shapes = replace(logic_shapes(), METAL1, VSS_RAIL, db.Box(0, -220, WIDTH - 10, 220))
+    faults = facts.check_template(write_cell(tmp_path, shapes))
+    assert any("VSS rail" in fault for fault in faults)
+
+
+def test_boundary_off_site_fails(tmp_path):
+    shapes = replace(logic_shapes(), BOUNDARY, db.Box(0, 0, WIDTH, 5040), db.Box(0, 0, WIDTH + 240, 5040))
+    assert facts.check_template(write_cell(tmp_path, shapes))
+
+
+def test_active_below_band_fails(tmp_path):
+    shapes = replace(logic_shapes(), ACTIV, NMOS, db.Box(240, 470, 720, 1460))
+    assert facts.check_active_bands(write_cell(tmp_path, shapes))
+
+
+def test_gate_near_edge_fails(tmp_path, rules):
+    shapes = replace(logic_shapes(), GATPOLY, GATE, db.Box(80, 300, 210, 4740))
+    faults = facts.check_edge_clearance(write_cell(tmp_path, shapes), rules)
+    assert any("GatPoly" in fault for fault in faults)
+
+
+def test_pin_off_track_fails(tmp_path):
+    moved = db.Box(180, 1535, 420, 1825)
+    shapes = replace(replace(logic_shapes(), METAL1, PIN_A, moved), METAL1_PIN, PIN_A, moved)
+    faults = facts.check_pin_labels(write_cell(tmp_path, shapes), PORTS)
+    assert any("Metal2 track" in fault for fault in faults)
+
+
+def test_missing_label_fails(tmp_path):
+    shapes = [shape for shape in logic_shapes() if not (shape[0] == METAL1_TEXT and shape[1].string == "A")]
+    assert facts.check_pin_labels(write_cell(tmp_path, shapes), PORTS)
+
+
+def test_tap_contact_off_grid_fails(tmp_path):
+    shapes = replace(tap_shapes(), CONT, PTAP_CONTACT, db.Box(650, -80, 810, 80))
+    assert facts.check_tap(write_cell(tmp_path, shapes, "tap"))
+
+
+def test_fill_with_active_fails(tmp_path):
+    shapes = template_shapes() + [(ACTIV, NMOS, "VSS")]
+    assert facts.check_fill(write_cell(tmp_path, shapes, "fill"))
+
+
+def test_unparsed_cdl_line_fails(tmp_path):
+    path = tmp_path / "fault.cdl"
+    path.write_text(".SUBCKT fault A VDD VSS\nQ0 A VDD VSS npn\n.ENDS\n")
+    with pytest.raises(ValueError):
+        facts.cdl_nets(path)
