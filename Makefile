@@ -37,6 +37,8 @@ test: unit glue
 
 # SIGN-OFF
 signoff: cells
+	@echo "Open items of signoff/pending:"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/culvert.toml
 
 check: test signoff

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work started, and a second review of the plan followed. This table keeps each finding with the case that fails, what we changed, and the test or run that covers it now. A finding whose part is not built yet names the step of the order of work that brings it, and its open items stand in ``signoff/pending``.
+Two reviews of the plan came before the design work. This table keeps each finding with the case that fails, what we changed, and the test or run that covers it now. A finding whose part is not built yet names the step of the order of work that brings it, and its open items stand in ``signoff/pending``.
 
 First review
 ------------

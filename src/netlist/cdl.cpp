@@ -277,7 +277,7 @@ double parse_spice_number(const std::string& text) {
     const char* begin = text.data();
     const char* end = begin + text.size();
 
-    // Scan the mantissa and exponent by hand so "inf", "nan" and hex floats are refused.
+    // Scan the mantissa and exponent here so "inf", "nan" and hex floats are refused.
     const char* cursor = begin;
     if (cursor < end && (*cursor == '+' || *cursor == '-'))
         ++cursor;

@@ -1,0 +1,58 @@
+Measured budget
+===============
+
+These times replace the estimates of the budget table in the plan for the parts that exist now. They come from one run on 2026-12-19, in a fresh clone of commit 59e974b, on the CI machine kind (8 cores reported by ``nproc``, 24 GiB). Each step ran twice, once held to two cores with ``taskset -c 0,1`` and ``JOBS=2``, once on all eight cores with ``JOBS=8``. ``signoff run`` starts its own tool processes, so its checks overlap and their times do not add up to the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 2 cores
+     - 8 cores
+     - plan's estimate on 2 cores
+   * - C++ build from an empty folder (``make tools``)
+     - 39 s
+     - 18 s
+     - 6 min with the packages
+   * - ``make library`` from an empty folder (tools and seven cells)
+     - 40 s
+     - 17 s
+     - 1 min for cells and LEF
+   * - unit tests (``make unit``)
+     - 0.5 s
+     - 0.4 s
+     - 1 min
+   * - glue tests (``make glue``)
+     - 0.9 s
+     - 1.2 s
+     -
+   * - ``signoff run signoff/culvert.toml``, whole
+     - 16 s
+     - 9 s
+     - 25 min with the router fault
+   * - drc, seven cells
+     - 15 s
+     - 7 s
+     - about 22 s a cell
+   * - abutment
+     - 15 s
+     - 8 s
+     -
+   * - lvs
+     - 3 s
+     - 1 s
+     -
+   * - pex
+     - 3 s
+     - 1 s
+     -
+   * - lef, original, rebuilt
+     - under 1 s
+     - under 1 s
+     -
+
+Generating the seven cells alone (``culvert cell`` with every name) took 0.01 s on one core, so ``make library`` is almost all compile time.
+
+The kit's DRC takes about 1 s a cell here, far less than the 22 s that the plan assumed, because our cells are small and flat. The whole of ``.ci/run`` on a clean clone with an empty HOME took 36 s on eight cores, including ``apt-get update`` and the package installs.
+
+Not measured yet: characterisation, block place and route, and the router fault's fresh compile inside ``signoff run``. Those parts are not built, and their lines of the plan's table stay estimates until they are.

@@ -10,6 +10,8 @@ culvert-mux is a library of multiplexers and tri-state bus drivers for IHP SG13G
 | culvert_tap | ntap and ptap, also the row endcap | yes |
 | culvert_fill_1, culvert_fill_4 | rails, NWell and pSD | yes |
 
+`doc/spec.rst` fixes the template, the rule-by-rule stack and the cells, `doc/design_review.rst` keeps the review findings with the tests that cover them, and `doc/budget.rst` has the measured build and sign-off times.
+
 The cells of later releases, the Liberty, Verilog and datasheet views, the corners of `make temps` and the routed blocks are listed in `signoff/pending` until they are built.
 
 ## Commands
