@@ -1,6 +1,8 @@
 #define BOOST_TEST_MODULE test_cdl
 #include <boost/test/unit_test.hpp>
 
+#include "support.hpp"
+
 #include <string>
 #include <vector>
 
@@ -8,24 +10,11 @@
 
 using namespace culvert;
 
+using namespace culvert::testing;
+
 namespace {
 
 const std::string kCases = std::string(CULVERT_SOURCE_DIR) + "/tests/cases/cdl/";
-
-template <typename Action>
-std::string error_of(Action action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    BOOST_ERROR("no culvert::Error was thrown");
-    return {};
-}
-
-bool holds(const std::string& text, const std::string& part) {
-    return text.find(part) != std::string::npos;
-}
 
 }  // namespace
 

@@ -1,6 +1,8 @@
 #define BOOST_TEST_MODULE test_compact
 #include <boost/test/unit_test.hpp>
 
+#include "support.hpp"
+
 #include <csignal>
 #include <cstdlib>
 #include <filesystem>
@@ -16,22 +18,9 @@
 
 using namespace culvert;
 
+using namespace culvert::testing;
+
 namespace {
-
-bool holds(const std::string& text, const std::string& part) {
-    return text.find(part) != std::string::npos;
-}
-
-Tech kit_tech() {
-    const char* root = std::getenv("PDK_ROOT");
-    BOOST_REQUIRE_MESSAGE(root && *root, "PDK_ROOT must name the PDK directory");
-    const std::string tech_dir = std::string(root) + "/ihp-sg13g2/libs.tech/klayout/tech/";
-    const std::string rules = tech_dir + "drc/rule_decks/sg13g2_tech_default.json";
-    const std::string layers = tech_dir + "sg13g2.lyp";
-    BOOST_REQUIRE_MESSAGE(std::filesystem::is_regular_file(rules), "missing " << rules);
-    BOOST_REQUIRE_MESSAGE(std::filesystem::is_regular_file(layers), "missing " << layers);
-    return Tech::load(rules, layers);
-}
 
 ColumnShape metal(int column, int net, Coord half, Coord y_lo, Coord y_hi) {
     ColumnShape shape;

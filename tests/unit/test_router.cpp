@@ -1,6 +1,8 @@
 #define BOOST_TEST_MODULE test_router
 #include <boost/test/unit_test.hpp>
 
+#include "support.hpp"
+
 #include <cstdlib>
 #include <filesystem>
 #include <map>
@@ -19,37 +21,11 @@
 
 using namespace culvert;
 
+using namespace culvert::testing;
+
 namespace {
 
 const std::string kCells = std::string(CULVERT_SOURCE_DIR) + "/cells/";
-
-template <typename Action>
-std::string error_of(Action action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    BOOST_ERROR("no culvert::Error was thrown");
-    return {};
-}
-
-bool holds(const std::string& text, const std::string& part) {
-    return text.find(part) != std::string::npos;
-}
-
-Tech kit_tech() {
-    const char* root = std::getenv("PDK_ROOT");
-    BOOST_REQUIRE_MESSAGE(root && *root, "PDK_ROOT must name the PDK directory");
-    const std::string tech_dir = std::string(root) + "/ihp-sg13g2/libs.tech/klayout/tech/";
-    const std::string rules = tech_dir + "drc/rule_decks/sg13g2_tech_default.json";
-    const std::string layers = tech_dir + "sg13g2.lyp";
-    BOOST_REQUIRE_MESSAGE(std::filesystem::is_regular_file(rules), "missing " << rules);
-    BOOST_REQUIRE_MESSAGE(std::filesystem::is_regular_file(layers), "missing " << layers);
-    Tech tech = Tech::load(rules, layers);
-    tech.require(Template::required_rules());
-    return tech;
-}
 
 SymbolicCell real_cell(const std::string& name, const Tech& tech) {
     const std::string schematic = kCells + name + "/" + name + ".cdl";

@@ -1,6 +1,8 @@
 #define BOOST_TEST_MODULE test_tech
 #include <boost/test/unit_test.hpp>
 
+#include "support.hpp"
+
 #include <cstdlib>
 #include <filesystem>
 #include <string>
@@ -9,24 +11,11 @@
 
 using culvert::Tech;
 
+using namespace culvert::testing;
+
 namespace {
 
 const std::string kCases = std::string(CULVERT_SOURCE_DIR) + "/tests/cases/tech/";
-
-template <typename Action>
-std::string error_of(Action action) {
-    try {
-        action();
-    } catch (const culvert::Error& error) {
-        return error.what();
-    }
-    BOOST_ERROR("no culvert::Error was thrown");
-    return {};
-}
-
-bool holds(const std::string& text, const std::string& part) {
-    return text.find(part) != std::string::npos;
-}
 
 Tech load_case(const std::string& rules) {
     return Tech::load(kCases + rules, kCases + "layers.lyp");

@@ -1,6 +1,8 @@
 #define BOOST_TEST_MODULE test_template
 #include <boost/test/unit_test.hpp>
 
+#include "support.hpp"
+
 #include <cstdlib>
 #include <filesystem>
 #include <set>
@@ -13,35 +15,11 @@
 
 using namespace culvert;
 
+using namespace culvert::testing;
+
 namespace {
 
 const std::string kCases = std::string(CULVERT_SOURCE_DIR) + "/tests/cases/";
-
-template <typename Action>
-std::string error_of(Action action) {
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    BOOST_ERROR("no culvert::Error was thrown");
-    return {};
-}
-
-bool holds(const std::string& text, const std::string& part) {
-    return text.find(part) != std::string::npos;
-}
-
-Tech kit_tech() {
-    const char* root = std::getenv("PDK_ROOT");
-    BOOST_REQUIRE_MESSAGE(root && *root, "PDK_ROOT must name the PDK directory");
-    const std::string tech_dir = std::string(root) + "/ihp-sg13g2/libs.tech/klayout/tech/";
-    const std::string rules = tech_dir + "drc/rule_decks/sg13g2_tech_default.json";
-    const std::string layers = tech_dir + "sg13g2.lyp";
-    BOOST_REQUIRE_MESSAGE(std::filesystem::is_regular_file(rules), "missing " << rules);
-    BOOST_REQUIRE_MESSAGE(std::filesystem::is_regular_file(layers), "missing " << layers);
-    return Tech::load(rules, layers);
-}
 
 // Rule names in front of each violation ("pSD.j: ...").
 std::set<std::string> broken_rules(const Template& grid, const Tech& tech) {
