@@ -1,7 +1,9 @@
 CELLS := culvert_inv_2 culvert_mux2_1 culvert_tiehi culvert_tielo culvert_tap culvert_fill_1 culvert_fill_4
 BUILD := build
 CULVERT := $(BUILD)/cmake/culvert
-PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+PYTHON_BASE ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
 ifeq ($(strip $(PDK_ROOT)),)
@@ -30,8 +32,14 @@ views: cells
 unit: tools
 	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
 
-glue: cells
-	$(PYTHON) -m pytest -q tests/glue
+# The venv sees the klayout module of the base Python and adds pytest.
+$(PYTHON):
+	$(PYTHON_BASE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir klayout
+	$(PYTHON) -m pip install -q --no-cache-dir pytest
+
+glue: cells $(PYTHON)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/glue
 
 test: unit glue
 

@@ -84,6 +84,24 @@ void draw_tap_strips(CellLayout& layout, const SymbolicCell& cell, const Tech& t
 
 }  // namespace
 
+Coord area_rule(const Tech& tech, const std::string& name) {
+    return static_cast<Coord>(tech.value(name) * 1e6 + 0.5);
+}
+
+std::vector<std::string> small_pieces(const CellLayout& layout, const std::string& layer, Coord least, bool per_net) {
+    std::map<std::string, std::vector<Rect>> by_net;
+    for (const Shape& shape : layout.shapes)
+        if (shape.layer == layer)
+            by_net[per_net ? shape.net : std::string()].push_back(shape.rect);
+    std::vector<std::string> found;
+    for (const auto& [net, rects] : by_net)
+        for (Coord area : piece_areas(rects))
+            if (area < least)
+                found.push_back("a " + layer + " piece" + (net.empty() ? std::string() : " of net " + net) + " has " +
+                                std::to_string(area) + " nm2");
+    return found;
+}
+
 CompactionInput compaction_input(const Grid& grid, const Tech& tech) {
     const SymbolicCell& cell = grid.cell();
     const Template& t = cell.grid;
@@ -328,16 +346,20 @@ CellLayout expand(const Grid& grid, const Tech& tech) {
             }
 
     // MINIMUM AREAS
-    std::map<std::string, std::vector<Rect>> metal;
-    for (const Shape& shape : layout.shapes)
-        if (shape.layer == "Metal1.drawing")
-            metal[shape.net].push_back(shape.rect);
-    const Coord least = static_cast<Coord>(tech.value("M1_d") * 1e6 + 0.5);
-    for (const auto& [net, rects] : metal)
-        for (Coord area : piece_areas(rects))
-            if (area < least)
-                throw Error(cell.name + ": a Metal1 piece of net " + net + " has " + std::to_string(area) +
-                            " nm2, under M1.d");
+    // Activ pieces of one diffusion run carry different nets, so Activ is merged over all nets.
+    struct AreaRule {
+        const char* layer;
+        const char* rule;
+        bool per_net;
+    };
+    for (const AreaRule& check : {AreaRule{"Metal1.drawing", "M1_d", true}, AreaRule{"GatPoly.drawing", "Gat_e", true},
+                                  AreaRule{"Activ.drawing", "Act_d", false}}) {
+        const char* rule = check.rule;
+        const std::vector<std::string> small =
+            small_pieces(layout, check.layer, area_rule(tech, rule), check.per_net);
+        if (!small.empty())
+            throw Error(cell.name + ": " + small.front() + ", under " + rule);
+    }
     return layout;
 }
 

@@ -21,11 +21,11 @@ make library    # builds culvert and every cell view under build/
 make check      # unit and glue tests, a rebuild from source, then signoff run signoff/culvert.toml
 ```
 
-`make views` copies the built LEF into `lef/`, where it is committed. CI never runs it, so the sign-off compares the committed views with the ones it has just built. `.ci/run` installs the Debian packages and the Python test tools that these commands use, then runs `make check`.
+`make views` copies the built LEF into `lef/`, where it is committed. CI never runs it, so the sign-off compares the committed views with the ones it has just built. `.ci/run` installs the Debian packages that these commands use, then runs `make check`.
 
 ## What the commands need
 
 - `PDK_ROOT` naming the folder that holds `ihp-sg13g2` (0.3.0 is what we build against).
 - CMake, g++ with C++17, and Boost (Graph, Polygon, JSON headers and Test).
-- A Python with the `klayout` module and pytest for the glue tests, given as `PYTHON=...` (the default is `$PYTHON_EXE`).
+- A Python 3 with the `klayout` module, given as `PYTHON_BASE=...` (the default is `$PYTHON_EXE`, else `python3`). `make check` makes a venv from it in `build/venv` and adds pytest from PyPI for the glue tests.
 - `signoff`, the sign-off command of this machine. It runs the kit's KLayout DRC, Magic and Netgen for LVS and extraction, and ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is in `signoff/pending` with its reason.
