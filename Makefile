@@ -10,7 +10,7 @@ ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 
-.PHONY: library tools cells views test unit glue signoff check clean
+.PHONY: library tools cells views test unit glue signoff check side-states clean
 
 library: tools cells
 
@@ -50,6 +50,13 @@ signoff: cells
 	signoff run signoff/culvert.toml
 
 check: test signoff
+
+# STUDY RUNS
+side-states: cells
+	signoff extract signoff/culvert.toml culvert_mux2_1
+	mkdir -p $(BUILD)/benches
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/benches/
+	cd $(BUILD)/benches && PDK=ihp-sg13g2 ngspice -b ../../benches/mux2_1_side_states.sp
 
 clean:
 	rm -rf $(BUILD)

@@ -87,7 +87,7 @@ The three cases below were found by reading the plan. Each was tried with the sh
      - covered by
    * - 1
      - serious
-     - Liberty writes the S arc of culvert_mux2_1 from its slowest side state only, so hold analysis after the mux sees the slower path and passes where the faster path fails.
+     - Liberty writes the S arc of culvert_mux2_1 from its slowest side state only, so hold analysis after the mux sees the slower path and passes where the faster path fails. ``make side-states`` (``benches/mux2_1_side_states.sp`` on the extracted cell at ff, 1.32 V, -40 C, 5 fF load, 50 ps ramp) gave 53.5 ps from S rising with A1 = 1 and 87.7 ps from S falling with A0 = 1, both for X rising. The slower state is the one that passes through the select inverter, one stage more, as expected.
      - Side states that differ by more than 5 % are written as arcs of their own with ``when``, and the S arcs are split by sense (``doc/spec.rst``, characterisation rules).
      - Not built yet. ``brief:arcs:hold_side_states`` in ``signoff/pending`` until the characterisation issue.
    * - 2
