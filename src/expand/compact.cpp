@@ -20,6 +20,23 @@ struct Band {
 
 Coord vertical_gap(Band a, Band b) { return std::max<Coord>(0, std::max(b.lo - a.hi, a.lo - b.hi)); }
 
+// The vertical run of one net's shapes on one layer in a column that this shape belongs to.
+Band run_of(const CompactionInput& input, const ColumnShape& shape) {
+    Band run{shape.y_lo, shape.y_hi};
+    bool grown = true;
+    while (grown) {
+        grown = false;
+        for (const ColumnShape& other : input.shapes)
+            if (other.column == shape.column && other.piece == shape.piece && other.net == shape.net &&
+                other.y_lo <= run.hi && other.y_hi >= run.lo && (other.y_lo < run.lo || other.y_hi > run.hi)) {
+                run.lo = std::min(run.lo, other.y_lo);
+                run.hi = std::max(run.hi, other.y_hi);
+                grown = true;
+            }
+    }
+    return run;
+}
+
 }  // namespace
 
 Compactor::Compactor(const Tech& tech)
@@ -70,13 +87,15 @@ Coord Compactor::needed_step(const CompactionInput& input, const ColumnShape& a,
     std::vector<std::pair<Band, Band>> facing{{{a.y_lo, a.y_hi}, {b.y_lo, b.y_hi}}};
 
     // Shapes of one net joined by a wire face each other only where both reach past it on one side.
+    // A shape counts as joined when the run of its net in its column reaches the wire.
     if (a.net >= 0 && a.net == b.net && a.piece == b.piece &&
         (a.piece == Piece::Metal1 || a.piece == Piece::Poly)) {
         const int left = std::min(a.column, b.column), right = std::max(a.column, b.column);
+        const Band a_run = run_of(input, a), b_run = run_of(input, b);
         for (const Join& join : input.joins) {
             if (join.piece != a.piece || join.net != a.net || join.first > left || join.last < right)
                 continue;
-            if (join.y < a.y_lo || join.y > a.y_hi || join.y < b.y_lo || join.y > b.y_hi)
+            if (join.y < a_run.lo || join.y > a_run.hi || join.y < b_run.lo || join.y > b_run.hi)
                 continue;
             const Coord top = join.y + join.half, bottom = join.y - join.half;
             facing = {{{top, a.y_hi}, {top, b.y_hi}}, {{a.y_lo, bottom}, {b.y_lo, bottom}}};

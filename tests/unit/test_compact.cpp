@@ -49,8 +49,8 @@ Coord solved_step(const Compactor& compactor, const CompactionInput& input) {
     return result.x[1] - result.x[0];
 }
 
-// Garbled input runs in a child process, because the compactor indexes its vectors without checks
-// and a bad index would otherwise corrupt the memory of every later case.
+// Garbled input runs in a child process, so that a compactor that indexed past its vectors could not
+// corrupt the memory of later cases.
 std::string error_in_child(const std::function<void()>& action) {
     int ends[2];
     BOOST_REQUIRE(pipe(ends) == 0);
@@ -187,6 +187,26 @@ BOOST_AUTO_TEST_CASE(joined_shapes_need_no_space) {
     input.joins.clear();
     input.shapes = {metal(0, 0, 80, 1120, 1600), metal(1, 0, 80, 800, 1280)};
     BOOST_TEST(solved_step(compactor, input) == 340);
+}
+
+// A gate ends 40 nm under the wire but reaches it through a second shape of its net in its column,
+// as a gate poly does through its join to the channel. The piece on the far column stays inside the
+// wire band, so the two make an L and need no space.
+BOOST_AUTO_TEST_CASE(shape_joined_through_its_column_needs_no_space) {
+    const Compactor compactor(kit_tech());
+    CompactionInput input = columns_of(2);
+    input.least_step = {200};
+    input.joins = {Join{Piece::Poly, 0, 0, 1, 1680, 65}};
+    ColumnShape gate = metal(1, 0, 65, 300, 1640), link = metal(1, 0, 65, 1260, 1745), end = metal(0, 0, 65, 1615, 1745);
+    for (ColumnShape* shape : {&gate, &link, &end})
+        shape->piece = Piece::Poly;
+
+    input.shapes = {end, gate, link};
+    BOOST_TEST(solved_step(compactor, input) == 200);
+
+    // without the link the gate is a shape of its own and keeps Gat.b from the wire's end
+    input.shapes = {end, gate};
+    BOOST_TEST(solved_step(compactor, input) == 310);
 }
 
 // GARBLED INPUT
