@@ -5,12 +5,16 @@
 
 namespace culvert {
 
+Coord area_rule(const Tech& tech, const std::string& name) {
+    return static_cast<Coord>(tech.value(name) * 1e6 + 0.5);
+}
+
 namespace {
 
 // A pin pad holds a Via1 with its end caps and alone meets M1.d, so a pin reached only through poly still passes.
 Coord pin_pad_half_width(const Tech& tech) {
     const Coord height = tech.rule("V1_a") + 2 * tech.rule("V1_c1");
-    const Coord area = static_cast<Coord>(tech.value("M1_d") * 1e6 + 0.5);
+    const Coord area = area_rule(tech, "M1_d");
     const Coord width = std::max(tech.rule("V1_a") + 2 * tech.rule("V1_c"), snap_up((area + height - 1) / height, 2 * tech.rule("grid")));
     return width / 2;
 }
@@ -83,10 +87,6 @@ void draw_tap_strips(CellLayout& layout, const SymbolicCell& cell, const Tech& t
 }
 
 }  // namespace
-
-Coord area_rule(const Tech& tech, const std::string& name) {
-    return static_cast<Coord>(tech.value(name) * 1e6 + 0.5);
-}
 
 std::vector<std::string> small_pieces(const CellLayout& layout, const std::string& layer, Coord least, bool per_net) {
     std::map<std::string, std::vector<Rect>> by_net;
@@ -354,11 +354,10 @@ CellLayout expand(const Grid& grid, const Tech& tech) {
     };
     for (const AreaRule& check : {AreaRule{"Metal1.drawing", "M1_d", true}, AreaRule{"GatPoly.drawing", "Gat_e", true},
                                   AreaRule{"Activ.drawing", "Act_d", false}}) {
-        const char* rule = check.rule;
         const std::vector<std::string> small =
-            small_pieces(layout, check.layer, area_rule(tech, rule), check.per_net);
+            small_pieces(layout, check.layer, area_rule(tech, check.rule), check.per_net);
         if (!small.empty())
-            throw Error(cell.name + ": " + small.front() + ", under " + rule);
+            throw Error(cell.name + ": " + small.front() + ", under " + check.rule);
     }
     return layout;
 }

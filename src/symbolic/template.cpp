@@ -6,10 +6,10 @@ namespace culvert {
 
 const std::vector<std::string>& Template::required_rules() {
     static const std::vector<std::string> names = {
-        "grid",  "NW_a",  "NW_c",   "NW_d",  "NW_e",  "NW_f",  "Act_a", "Act_b", "Act_c",  "Gat_a",
-        "Gat_b", "Gat_c", "Gat_d", "Gat_e", "Act_d",  "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i",
-        "pSD_j", "Cnt_a", "Cnt_b",  "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2", "M1_a",
-        "M1_b",  "M1_c1", "M1_d",   "V1_a",  "V1_c",  "V1_c1", "Mn_a",  "Mn_b"};
+        "grid",  "NW_a",  "NW_c",  "NW_d",  "NW_e",  "NW_f",   "Act_b", "Act_c",  "Act_d",  "Gat_a",
+        "Gat_b", "Gat_c", "Gat_d", "Gat_e", "pSD_a", "pSD_b",  "pSD_c", "pSD_c1", "pSD_d",  "pSD_d1",
+        "pSD_i", "pSD_j", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d",  "Cnt_e", "Cnt_f",  "Cnt_g1", "Cnt_g2",
+        "M1_a",  "M1_b",  "M1_c1", "M1_d",  "V1_a",  "V1_c",   "V1_c1"};
     return names;
 }
 
