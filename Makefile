@@ -1,4 +1,5 @@
-CELLS := culvert_inv_2 culvert_mux2_1 culvert_tiehi culvert_tielo culvert_tap culvert_fill_1 culvert_fill_4
+# The cell list lives in signoff/culvert.toml only.
+CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/culvert.toml | tr -d '",')
 BUILD := build
 CULVERT := $(BUILD)/cmake/culvert
 PYTHON_BASE ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -6,8 +7,13 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),library)),)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+ifeq ($(strip $(CELLS)),)
+$(error no cells list in signoff/culvert.toml)
+endif
 endif
 
 .PHONY: library tools cells views test unit glue signoff check side-states clean

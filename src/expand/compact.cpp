@@ -21,10 +21,15 @@ struct Band {
 Coord vertical_gap(Band a, Band b) { return std::max<Coord>(0, std::max(b.lo - a.hi, a.lo - b.hi)); }
 
 // The vertical run of one net's shapes on one layer in a column that this shape belongs to.
-Band run_of(const CompactionInput& input, const ColumnShape& shape) {
+Band run_of(const CompactionInput& input, const ColumnShape& shape, const ColumnShape& facing, int pass_limit) {
     Band run{shape.y_lo, shape.y_hi};
     bool grown = true;
-    while (grown) {
+    for (int pass = 1; grown; ++pass) {
+        if (pass > pass_limit)
+            throw Error(input.cell + ": the run of net " + std::to_string(shape.net) + " in column " +
+                        std::to_string(shape.column) + " still grows after " + std::to_string(pass_limit) +
+                        " passes, while columns " + std::to_string(std::min(shape.column, facing.column)) + " and " +
+                        std::to_string(std::max(shape.column, facing.column)) + " are compacted");
         grown = false;
         for (const ColumnShape& other : input.shapes)
             if (other.column == shape.column && other.piece == shape.piece && other.net == shape.net &&
@@ -39,8 +44,9 @@ Band run_of(const CompactionInput& input, const ColumnShape& shape) {
 
 }  // namespace
 
-Compactor::Compactor(const Tech& tech)
-    : grid_(tech.rule("grid")),
+Compactor::Compactor(const Tech& tech, int run_pass_limit)
+    : run_pass_limit_(run_pass_limit),
+      grid_(tech.rule("grid")),
       metal_space_(tech.rule("M1_b")),
       poly_space_(tech.rule("Gat_b")),
       contact_space_(tech.rule("Cnt_b")),
@@ -91,7 +97,7 @@ Coord Compactor::needed_step(const CompactionInput& input, const ColumnShape& a,
     if (a.net >= 0 && a.net == b.net && a.piece == b.piece &&
         (a.piece == Piece::Metal1 || a.piece == Piece::Poly)) {
         const int left = std::min(a.column, b.column), right = std::max(a.column, b.column);
-        const Band a_run = run_of(input, a), b_run = run_of(input, b);
+        const Band a_run = run_of(input, a, b, run_pass_limit_), b_run = run_of(input, b, a, run_pass_limit_);
         for (const Join& join : input.joins) {
             if (join.piece != a.piece || join.net != a.net || join.first > left || join.last < right)
                 continue;

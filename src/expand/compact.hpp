@@ -30,6 +30,7 @@ struct Join {
 };
 
 struct CompactionInput {
+    std::string cell;  // for messages
     int columns = 0;
     std::vector<ColumnShape> shapes;
     std::vector<Join> joins;
@@ -60,7 +61,11 @@ struct SpacingViolation {
 
 class Compactor {
 public:
-    explicit Compactor(const Tech& tech);
+    // A run absorbs at least one more shape on every pass that grows it, so no run of a real
+    // column needs more passes than the column has shapes.
+    static constexpr int kRunPassLimit = 200;
+
+    explicit Compactor(const Tech& tech, int run_pass_limit = kRunPassLimit);
 
     // Longest path over the column constraint graph, then pin columns pushed onto tracks.
     CompactionResult solve(const CompactionInput& input) const;
@@ -79,6 +84,7 @@ private:
     Coord needed_step(const CompactionInput& input, const ColumnShape& a, const ColumnShape& b,
                       std::string* rule) const;
 
+    int run_pass_limit_;
     Coord grid_ = 5;
     Coord metal_space_, poly_space_, contact_space_, contact_to_poly_, activ_space_, poly_to_activ_,
         poly_contact_to_activ_;

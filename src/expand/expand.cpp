@@ -107,6 +107,7 @@ CompactionInput compaction_input(const Grid& grid, const Tech& tech) {
     const Template& t = cell.grid;
     const Sizes size(tech);
     CompactionInput input;
+    input.cell = cell.name;
     input.columns = grid.columns();
     input.least_width = cell.least_sites * t.site_width;
     input.site = t.site_width;

@@ -47,10 +47,6 @@ std::vector<Rect> merged(const std::vector<Rect>& rects) {
     return result;
 }
 
-Coord merged_area(const std::vector<Rect>& rects) {
-    return static_cast<Coord>(gtl::area(as_set(rects)));
-}
-
 }  // namespace culvert
 
 namespace culvert {

@@ -62,7 +62,6 @@ struct CellLayout {
 
 // Merged outlines of one layer, as Boost.Polygon rectangles; touching rectangles are joined.
 std::vector<Rect> merged(const std::vector<Rect>& rects);
-Coord merged_area(const std::vector<Rect>& rects);
 
 }  // namespace culvert
 

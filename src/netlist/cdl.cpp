@@ -165,6 +165,8 @@ void Reader::statement(const Statement& statement) {
 
         Subckt subckt;
         subckt.name = name;
+        subckt.source = source_name_;
+        subckt.line = statement.line;
         for (std::size_t i = 2; i < fields.size(); ++i) {
             if (fields[i].find('=') != std::string::npos)
                 fail(statement.line, "subckt parameter \"" + fields[i] + "\" is not supported");

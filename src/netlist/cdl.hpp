@@ -25,12 +25,16 @@ struct Device {
 
 struct Subckt {
     std::string name;
+    std::string source;  // file that defines it
+    int line = 0;        // its .SUBCKT line
     std::vector<std::string> ports;
     std::map<std::string, char> directions;  // from *.PININFO: 'I', 'O' or 'B'
     std::vector<Device> devices;
 
     const Device& device(const std::string& name) const;
     std::vector<std::string> nets() const;  // ports first, then inner nets in order of appearance
+    std::string place(int at) const { return source + ":" + std::to_string(at); }
+    std::string where(int at) const { return place(at) + ": "; }
 };
 
 struct Netlist {

@@ -1,6 +1,7 @@
 #include "symbolic/cell.hpp"
 
 #include <algorithm>
+#include <array>
 #include <set>
 
 namespace culvert {
@@ -9,16 +10,18 @@ namespace {
 
 const char* band_name(int band) { return band == kNmos ? "NMOS" : "PMOS"; }
 
-void set_diffusion_net(DiffusionSite& site, const std::string& net, int column, int band, const std::string& device) {
+void set_diffusion_net(DiffusionSite& site, const std::string& net, int column, int band, const std::string& device,
+                       const std::string& where) {
     if (site.present && site.net != net)
-        throw Error("column " + std::to_string(column) + " of the " + band_name(band) + " band joins net " +
+        throw Error(where + "column " + std::to_string(column) + " of the " + band_name(band) + " band joins net " +
                     site.net + " and net " + net + " (device " + device + "); leave a gap or flip a device");
     site.present = true;
     site.net = net;
 }
 
 // Contacts of one strap, centred in the room that both neighbouring gates leave.
-void place_contacts(DiffusionSite& site, int band, int column, const Template& grid, const Tech& tech) {
+void place_contacts(DiffusionSite& site, int band, int column, const Template& grid, const Tech& tech,
+                    const std::string& where) {
     const Coord size = tech.rule("Cnt_a");
     const Coord pitch = size + tech.rule("Cnt_b");
     const Coord enclosure = tech.rule("Cnt_c");
@@ -34,8 +37,8 @@ void place_contacts(DiffusionSite& site, int band, int column, const Template& g
 
     const Coord span = hi - lo;
     if (span < size)
-        throw Error("no diffusion contact fits in column " + std::to_string(column) + " of the " + band_name(band) +
-                    " band (net " + site.net + ")");
+        throw Error(where + "no diffusion contact fits in column " + std::to_string(column) + " of the " +
+                    band_name(band) + " band (net " + site.net + ")");
     const int count = static_cast<int>((span - size) / pitch) + 1;
     const Coord used = size + (count - 1) * pitch;
     const Coord start = lo + snap_down((span - used) / 2, tech.rule("grid"));
@@ -44,7 +47,7 @@ void place_contacts(DiffusionSite& site, int band, int column, const Template& g
 }
 
 // The strap covers its contacts and every track wire that would come closer than M1.b.
-void place_strap(DiffusionSite& site, int band, const Template& grid, const Tech& tech) {
+void place_strap(DiffusionSite& site, int band, const Template& grid, const Tech& tech, const std::string& where) {
     const Coord half = tech.rule("Cnt_a") / 2;
     const Coord wire = tech.rule("M1_a") / 2;
     const Coord space = tech.rule("M1_b");
@@ -84,7 +87,7 @@ void place_strap(DiffusionSite& site, int band, const Template& grid, const Tech
         }
     }
     if (site.row_hi < 0)
-        throw Error("the strap of net " + site.net + " reaches no track");
+        throw Error(where + "the strap of net " + site.net + " reaches no track");
 }
 
 PinDirection direction_of(char code) {
@@ -95,6 +98,25 @@ PinDirection direction_of(char code) {
     }
 }
 
+// Device values that the generator cannot draw, cited at the schematic's line.
+void check_device(const Subckt& schematic, const Device& device, const Tech& tech) {
+    const std::string where = schematic.where(device.line);
+    if (!device.is_nmos() && !device.is_pmos())
+        throw Error(where + "device " + device.name + " has model " + device.model +
+                    "; only sg13_lv_nmos and sg13_lv_pmos are drawn");
+    if (device.m != 1)
+        throw Error(where + "device " + device.name + " has m=" + std::to_string(device.m) +
+                    "; each device is drawn once, so give its fingers as ng");
+    const char* body = device.is_nmos() ? SymbolicCell::kGround : SymbolicCell::kPower;
+    if (device.bulk != body)
+        throw Error(where + "device " + device.name + " has its bulk on " + device.bulk + "; the template ties every " +
+                    (device.is_nmos() ? "NMOS body to VSS" : "PMOS body to VDD") + " through the taps");
+    if (device.w % device.ng != 0 || device.finger_width() % tech.rule("grid") != 0)
+        throw Error(where + "device " + device.name + " has w=" + format_um(device.w) + " um over ng=" +
+                    std::to_string(device.ng) + ", a finger width off the " + format_um(tech.rule("grid")) +
+                    " um grid");
+}
+
 }  // namespace
 
 SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, const Template& grid,
@@ -103,17 +125,21 @@ SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, c
     cell.name = placement.name;
     cell.kind = placement.kind;
     cell.least_sites = placement.sites;
-    cell.metal2 = placement.metal2;
     cell.grid = grid;
+    const std::string at_cell = placement.where(placement.line);
     if (schematic.name != placement.name)
-        throw Error("the symbolic cell " + placement.name + " is read with the schematic of " + schematic.name);
+        throw Error(at_cell + "the symbolic cell " + placement.name + " is read with the schematic of " +
+                    schematic.name);
 
     // PORTS
     for (const std::string& port : schematic.ports) {
+        auto found = schematic.directions.find(port);
+        if (found == schematic.directions.end())
+            throw Error(schematic.where(schematic.line) + "port " + port + " of " + schematic.name +
+                        " has no direction in *.PININFO");
         Pin pin;
         pin.name = port;
-        auto found = schematic.directions.find(port);
-        pin.direction = direction_of(found == schematic.directions.end() ? 'B' : found->second);
+        pin.direction = direction_of(found->second);
         if (port == SymbolicCell::kPower)
             pin.use = PinUse::Power;
         else if (port == SymbolicCell::kGround)
@@ -122,39 +148,55 @@ SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, c
     }
     for (const char* rail : {SymbolicCell::kPower, SymbolicCell::kGround})
         if (std::find(schematic.ports.begin(), schematic.ports.end(), rail) == schematic.ports.end())
-            throw Error("the schematic of " + schematic.name + " has no port " + rail);
+            throw Error(schematic.where(schematic.line) + "the schematic of " + schematic.name + " has no port " +
+                        rail);
     cell.nets = schematic.nets();
 
     if (placement.kind != "logic") {
-        if (!schematic.devices.empty() || !placement.devices.empty())
-            throw Error("the " + placement.kind + " cell " + cell.name + " must have no devices");
+        if (!schematic.devices.empty())
+            throw Error(schematic.where(schematic.devices.front().line) + "the " + placement.kind + " cell " +
+                        cell.name + " must have no devices");
+        if (!placement.devices.empty())
+            throw Error(placement.where(placement.devices.front().line) + "the " + placement.kind + " cell " +
+                        cell.name + " must have no devices");
         if (placement.sites <= 0)
-            throw Error("the " + placement.kind + " cell " + cell.name + " needs a width in sites");
+            throw Error(placement.where(placement.sites_line) + "the " + placement.kind + " cell " + cell.name +
+                        " needs a width in sites");
         return cell;
     }
 
     // DEVICES ON GATE COLUMNS
+    for (const Device& device : schematic.devices)
+        check_device(schematic, device, tech);
+    auto device_of = [&](const SymDevice& placed) -> const Device& {
+        for (const Device& device : schematic.devices)
+            if (device.name == placed.name)
+                return device;
+        throw Error(placement.where(placed.line) + "device " + placed.name + " is not in the schematic of " +
+                    schematic.name);
+    };
     int last_column = 0;
     for (const SymDevice& placed : placement.devices)
-        last_column = std::max(last_column, placed.column + 2 * (schematic.device(placed.name).ng - 1) + 1);
+        last_column = std::max(last_column, placed.column + 2 * (device_of(placed).ng - 1) + 1);
     cell.columns.resize(last_column + 1);
     for (int c = 0; c <= last_column; ++c)
         cell.columns[c].gate = c % 2 == 1;
+    std::vector<std::array<int, 2>> site_lines(last_column + 1, {placement.line, placement.line});
 
     std::set<std::string> placed_devices;
     for (const SymDevice& placed : placement.devices) {
-        const Device& device = schematic.device(placed.name);
+        const Device& device = device_of(placed);
+        const std::string where = placement.where(placed.line);
+        const std::string schematic_line = " (" + schematic.place(device.line) + ")";
         const int band = placed.band == 'n' ? kNmos : kPmos;
         if ((band == kNmos && !device.is_nmos()) || (band == kPmos && !device.is_pmos()))
-            throw Error(placement.name + ": device " + device.name + " (" + device.model + ") is placed in the " +
+            throw Error(where + "device " + device.name + " (" + device.model + ") is placed in the " +
                         band_name(band) + " band");
         const Coord finger = device.finger_width();
         const Coord room = band == kNmos ? grid.nmos_top - grid.nmos_bottom : grid.pmos_top - grid.pmos_bottom;
         if (finger > room)
-            throw Error(placement.name + ": device " + device.name + " has fingers of " + format_um(finger) +
+            throw Error(where + "device " + device.name + schematic_line + " has fingers of " + format_um(finger) +
                         " um, wider than the " + band_name(band) + " band's " + format_um(room) + " um");
-        if (finger % tech.rule("grid") != 0)
-            throw Error(placement.name + ": device " + device.name + " has a finger width off the grid");
         placed_devices.insert(device.name);
 
         const Coord lo = band == kNmos ? grid.nmos_bottom : grid.pmos_top - finger;
@@ -163,23 +205,24 @@ SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, c
             const int column = placed.column + 2 * f;
             GateSite& gate = cell.columns[column].gates[band];
             if (gate.present)
-                throw Error(placement.name + ": devices " + gate.device + " and " + device.name +
-                            " share gate column " + std::to_string(column));
+                throw Error(where + "devices " + gate.device + " and " + device.name + " share gate column " +
+                            std::to_string(column));
             // The gate poly reaches past the band's last grid row, so a route that leaves from that row joins it.
             Coord poly_lo = lo - tech.rule("Gat_c"), poly_hi = hi + tech.rule("Gat_c");
             if (band == kNmos)
                 poly_hi = std::max(poly_hi, grid.row_y(grid.nmos_rows[1]) + tech.rule("Gat_a") / 2);
             else
                 poly_lo = std::min(poly_lo, grid.row_y(grid.pmos_rows[0]) - tech.rule("Gat_a") / 2);
-            gate = {true, device.name, device.gate, device.l, lo, hi, poly_lo, poly_hi};
+            gate = {true, device.name, device.gate, device.l, poly_lo, poly_hi};
 
             const bool source_left = (f % 2 == 0) != placed.flip;
             const std::string& left = source_left ? device.source : device.drain;
             const std::string& right = source_left ? device.drain : device.source;
             DiffusionSite& left_site = cell.columns[column - 1].diffusions[band];
             DiffusionSite& right_site = cell.columns[column + 1].diffusions[band];
-            set_diffusion_net(left_site, left, column - 1, band, device.name);
-            set_diffusion_net(right_site, right, column + 1, band, device.name);
+            set_diffusion_net(left_site, left, column - 1, band, device.name, where);
+            set_diffusion_net(right_site, right, column + 1, band, device.name, where);
+            site_lines[column - 1][band] = site_lines[column + 1][band] = placed.line;
             left_site.right_gate = true;
             left_site.right_lo = lo;
             left_site.right_hi = hi;
@@ -190,7 +233,8 @@ SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, c
     }
     for (const Device& device : schematic.devices)
         if (!placed_devices.count(device.name))
-            throw Error(placement.name + ": device " + device.name + " of the schematic is not placed");
+            throw Error(schematic.where(device.line) + "device " + device.name + " of the schematic is not placed in " +
+                        placement.source);
 
     // CONTACTS AND STRAPS
     std::map<std::string, int> uses;
@@ -209,33 +253,31 @@ SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, c
             if (!site.present)
                 continue;
             site.contacted = uses[site.net] > 1;
-            const bool end = !(site.left_gate && site.right_gate);
             if (site.contacted) {
-                place_contacts(site, band, c, grid, tech);
-                place_strap(site, band, grid, tech);
-                if (end)
-                    site.extension = tech.rule("Cnt_a") / 2 + tech.rule("Cnt_c");
+                const std::string where = placement.where(site_lines[c][band]);
+                place_contacts(site, band, c, grid, tech, where);
+                place_strap(site, band, grid, tech, where);
             }
         }
 
     // PINS
     for (const SymPin& pin : placement.pins) {
+        const std::string where = placement.where(pin.line);
         if (std::find(schematic.ports.begin(), schematic.ports.end(), pin.net) == schematic.ports.end())
-            throw Error(placement.name + ": pin " + pin.net + " is not a port of the schematic");
+            throw Error(where + "pin " + pin.net + " is not a port of the schematic");
         if (pin.net == SymbolicCell::kPower || pin.net == SymbolicCell::kGround)
-            throw Error(placement.name + ": the rails need no pin column");
+            throw Error(where + "the rails need no pin column");
         if (pin.column < 0 || pin.column > last_column)
-            throw Error(placement.name + ": pin " + pin.net + " is on column " + std::to_string(pin.column) +
+            throw Error(where + "pin " + pin.net + " is on column " + std::to_string(pin.column) +
                         ", outside the cell's columns 0 to " + std::to_string(last_column));
         for (const auto& [other, column] : cell.pin_columns)
             if (column == pin.column)
-                throw Error(placement.name + ": pins " + other + " and " + pin.net + " share column " +
-                            std::to_string(column));
+                throw Error(where + "pins " + other + " and " + pin.net + " share column " + std::to_string(column));
         cell.pin_columns[pin.net] = pin.column;
     }
     for (const std::string& port : schematic.ports)
         if (port != SymbolicCell::kPower && port != SymbolicCell::kGround && !cell.pin_columns.count(port))
-            throw Error(placement.name + ": port " + port + " has no pin column");
+            throw Error(at_cell + "port " + port + " has no pin column");
     return cell;
 }
 

@@ -19,7 +19,6 @@ struct GateSite {
     std::string device;
     std::string net;
     Coord length = 0;
-    Coord activ_lo = 0, activ_hi = 0;
     Coord poly_lo = 0, poly_hi = 0;
 };
 
@@ -33,7 +32,6 @@ struct DiffusionSite {
     std::vector<Coord> contacts;                                 // centres
     Coord strap_lo = 0, strap_hi = 0;
     int row_lo = 0, row_hi = -1;  // grid rows that the strap holds
-    Coord extension = 0;          // Activ past the column centre at the end of a run
 };
 
 struct Column {
@@ -46,7 +44,6 @@ struct SymbolicCell {
     std::string name;
     std::string kind;
     int least_sites = 0;
-    bool metal2 = false;
     Template grid;
     std::vector<Column> columns;
     std::vector<std::string> nets;

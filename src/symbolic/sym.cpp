@@ -34,6 +34,7 @@ SymCell read_sym(const std::string& path) {
 
 SymCell parse_sym(const std::string& text, const std::string& source_name) {
     SymCell cell;
+    cell.source = source_name;
     std::istringstream lines(text);
     std::string line;
     int number = 0;
@@ -53,15 +54,22 @@ SymCell parse_sym(const std::string& text, const std::string& source_name) {
 
         const std::string& key = words[0];
         if (key == "cell" && words.size() == 2) {
+            if (!cell.name.empty())
+                throw Error(where + "a second cell line");
             cell.name = words[1];
+            cell.line = number;
         } else if (key == "kind" && words.size() == 2) {
             if (words[1] != "logic" && words[1] != "tap" && words[1] != "fill")
                 throw Error(where + "kind must be logic, tap or fill, not '" + words[1] + "'");
             cell.kind = words[1];
+            cell.kind_line = number;
         } else if (key == "sites" && words.size() == 2) {
             cell.sites = parse_count(words[1], where);
+            cell.sites_line = number;
         } else if (key == "metal2" && words.size() == 2 && (words[1] == "yes" || words[1] == "no")) {
-            cell.metal2 = words[1] == "yes";
+            // The router has no Metal2 layer yet, so a cell that asked for it would be drawn without it.
+            if (words[1] == "yes")
+                throw Error(where + "Metal2 is not used by the cells of this release");
         } else if (key == "device" && (words.size() == 4 || (words.size() == 5 && words[4] == "flip"))) {
             SymDevice device;
             device.name = words[1];
@@ -89,6 +97,10 @@ SymCell parse_sym(const std::string& text, const std::string& source_name) {
 
     if (cell.name.empty())
         throw Error(source_name + ": no cell line");
+    if (cell.kind_line == 0)
+        cell.kind_line = cell.line;
+    if (cell.sites_line == 0)
+        cell.sites_line = cell.line;
     return cell;
 }
 

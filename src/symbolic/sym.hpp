@@ -25,9 +25,15 @@ struct SymCell {
     std::string name;
     std::string kind = "logic";  // logic, tap or fill
     int sites = 0;               // width of a tap or fill cell, or the least width of a logic cell
-    bool metal2 = false;
     std::vector<SymDevice> devices;
     std::vector<SymPin> pins;
+
+    std::string source;
+    int line = 0;        // the cell line
+    int kind_line = 0;   // the kind line, or the cell line without one
+    int sites_line = 0;  // the sites line, or the cell line without one
+
+    std::string where(int at) const { return source + ":" + std::to_string(at) + ": "; }
 };
 
 SymCell read_sym(const std::string& path);

@@ -21,7 +21,6 @@ struct Template {
     int nmos_rows[2] = {2, 3};
     int channel_rows[3] = {4, 5, 6};
     int pmos_rows[4] = {7, 8, 9, 10};
-    int split_rows[2] = {4, 6};  // a gate column may carry poly contacts on both
 
     Coord nmos_bottom = 480;
     Coord nmos_top = 1460;

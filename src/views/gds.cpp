@@ -8,6 +8,21 @@
 
 namespace culvert {
 
+// Excess-64 base-16 real. With the exponent chosen from frexp the 53-bit double mantissa
+// fits the 56-bit field after a whole shift, so the conversion is exact.
+std::uint64_t gds_real(double value) {
+    if (value == 0)
+        return 0;
+    const std::uint64_t sign = value < 0 ? 0x8000000000000000ULL : 0;
+    int binary_exponent = 0;
+    const double fraction = std::frexp(std::fabs(value), &binary_exponent);
+    const int exponent = binary_exponent >= 0 ? (binary_exponent + 3) / 4 : -((-binary_exponent) / 4);
+    if (exponent + 64 < 0 || exponent + 64 > 127)
+        throw Error("value " + std::to_string(value) + " does not fit a GDS real");
+    const auto mantissa = static_cast<std::uint64_t>(std::ldexp(fraction, 56 + binary_exponent - 4 * exponent));
+    return sign | (static_cast<std::uint64_t>(exponent + 64) << 56) | mantissa;
+}
+
 namespace {
 
 // RECORD TYPES
@@ -88,21 +103,6 @@ private:
     }
 
     void put16(std::uint16_t value) { append(bytes_, value, 2); }
-
-    // Excess-64 base-16 real. With the exponent chosen from frexp the 53-bit double mantissa
-    // fits the 56-bit field after a whole shift, so the conversion is exact.
-    static std::uint64_t gds_real(double value) {
-        if (value == 0)
-            return 0;
-        const std::uint64_t sign = value < 0 ? 0x8000000000000000ULL : 0;
-        int binary_exponent = 0;
-        const double fraction = std::frexp(std::fabs(value), &binary_exponent);
-        const int exponent = binary_exponent >= 0 ? (binary_exponent + 3) / 4 : -((-binary_exponent) / 4);
-        if (exponent + 64 < 0 || exponent + 64 > 127)
-            throw Error("value " + std::to_string(value) + " does not fit a GDS real");
-        const auto mantissa = static_cast<std::uint64_t>(std::ldexp(fraction, 56 + binary_exponent - 4 * exponent));
-        return sign | (static_cast<std::uint64_t>(exponent + 64) << 56) | mantissa;
-    }
 
     std::vector<std::uint8_t> bytes_;
 };

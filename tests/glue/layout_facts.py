@@ -47,7 +47,7 @@ TAP_INSET = 240
 TAPS = {"VSS": (-150, 150), "VDD": (4890, 5190)}
 TAP_CONTACT_OFFSET = 160
 
-# Each layer keeps half of its own spacing rule from the left and right cell edges.
+# Every shape but the two rails keeps half of its layer spacing from the left and right cell edges.
 EDGE_RULES = {ACTIV: "Act_b", GATPOLY: "Gat_b", CONT: "Cnt_b", METAL1: "M1_b"}
 
 
@@ -101,17 +101,26 @@ def cell_kind(sym_path):
 
 
 # LAYOUT ACCESS
+class MissingLayer(Exception):
+    pass
+
+
 def read_layout(path):
     layout = db.Layout()
     layout.read(str(path))
     return layout
 
 
-def shapes_on(layout, layer):
+# A check that needs a layer must not pass on a layout that lacks it, so only
+# callers that pass optional=True get an empty list back.
+def shapes_on(layout, layer, optional=False):
     index = layout.find_layer(*layer)
-    if index is None or not layout.top_cells():
-        return []
-    return list(layout.top_cells()[0].shapes(index).each())
+    shapes = []
+    if index is not None and layout.top_cells():
+        shapes = list(layout.top_cells()[0].shapes(index).each())
+    if not shapes and not optional:
+        raise MissingLayer(f"no {LAYER_NAMES[layer]} shapes in the layout")
+    return shapes
 
 
 def net_of(layout, shape):
@@ -141,12 +150,12 @@ def cell_width(layout):
     return boxes[0].right if len(boxes) == 1 else None
 
 
-def is_supply_metal(layout, shape, width):
+def is_rail(layout, shape, width):
     net = net_of(layout, shape)
-    if net not in RAILS:
+    if net not in RAILS or not shape.is_box():
         return False
     bottom, top = RAILS[net]
-    return shape.bbox().touches(db.Box(0, bottom, width, top))
+    return shape.box == db.Box(0, bottom, width, top)
 
 
 # CHECKS
@@ -164,7 +173,7 @@ def check_top_cell(layout, name):
 def check_nets(layout, nets):
     faults = []
     for layer in (ACTIV, GATPOLY, CONT, METAL1):
-        for shape in shapes_on(layout, layer):
+        for shape in shapes_on(layout, layer, optional=layer != METAL1):
             net = net_of(layout, shape)
             if net is None:
                 faults.append(f"{where(layer, shape.bbox())} has no net")
@@ -231,7 +240,7 @@ def check_edge_clearance(layout, rules):
     for layer, rule in EDGE_RULES.items():
         margin = nm(rules[rule]) / 2
         for shape in shapes_on(layout, layer):
-            if layer == METAL1 and is_supply_metal(layout, shape, width):
+            if layer == METAL1 and is_rail(layout, shape, width):
                 continue
             box = shape.bbox()
             if box.left < margin or box.right > width - margin:
@@ -274,6 +283,9 @@ def check_tap(layout):
         contacts = [s.bbox() for s in shapes_on(layout, CONT) if s.bbox().inside(tap)]
         if not contacts:
             faults.append(f"no contacts on the {net} tap")
+        for shape in shapes_on(layout, CONT):
+            if shape.bbox().inside(tap) and net_of(layout, shape) != net:
+                faults.append(f"tap contact {shape.bbox()} is on {net_of(layout, shape)!r}, expected {net!r}")
         for contact in contacts:
             if (contact.left - TAP_CONTACT_OFFSET) % SITE:
                 faults.append(f"tap contact {contact} is off the {SITE} nm grid at {TAP_CONTACT_OFFSET}")
@@ -283,7 +295,7 @@ def check_tap(layout):
 def check_fill(layout):
     faults = []
     for layer in (ACTIV, GATPOLY, CONT):
-        count = len(shapes_on(layout, layer))
+        count = len(shapes_on(layout, layer, optional=True))
         if count:
             faults.append(f"fill cell has {count} {LAYER_NAMES[layer]} shapes")
     return faults

@@ -1,4 +1,4 @@
-import re
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -6,11 +6,19 @@ import pytest
 import layout_facts as facts
 from layout_facts import ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, PSD, REPO
 
-CELLS = ["culvert_inv_2", "culvert_mux2_1", "culvert_tiehi", "culvert_tielo",
-         "culvert_tap", "culvert_fill_1", "culvert_fill_4"]
-LOGIC_CELLS = CELLS[:4]
-TAP_CELLS = ["culvert_tap"]
-FILL_CELLS = ["culvert_fill_1", "culvert_fill_4"]
+KINDS = ("logic", "tap", "fill")
+with open(REPO / "signoff/culvert.toml", "rb") as stream:
+    LIBRARY = tomllib.load(stream)["library"]
+CELLS = LIBRARY["cells"]
+
+
+def kind_of(name):
+    sym = REPO / "cells" / name / f"{name}.sym"
+    return facts.cell_kind(sym) if sym.is_file() else None
+
+
+CELL_KINDS = {name: kind_of(name) for name in CELLS}
+LOGIC_CELLS, TAP_CELLS, FILL_CELLS = ([name for name in CELLS if CELL_KINDS[name] == kind] for kind in KINDS)
 
 
 @pytest.fixture(scope="module")
@@ -29,17 +37,25 @@ def cdl(name):
 
 
 # CELL LIST
-def test_cell_list_matches_makefile():
-    match = re.search(r"^CELLS\s*:=\s*(.+)$", (REPO / "Makefile").read_text(), re.MULTILINE)
-    assert match, "no CELLS line in the Makefile"
-    assert match.group(1).split() == CELLS
+def test_cell_list_matches_folders():
+    assert len(set(CELLS)) == len(CELLS), f"repeated names in {CELLS}"
+    folders = sorted(path.name for path in (REPO / "cells").iterdir() if path.is_dir())
+    assert folders == sorted(CELLS)
+    for name in CELLS:
+        for suffix in (".cdl", ".sym"):
+            assert (REPO / "cells" / name / f"{name}{suffix}").is_file(), f"cells/{name}/{name}{suffix} is missing"
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_cell_kind(name):
-    kind = facts.cell_kind(REPO / "cells" / name / f"{name}.sym")
-    expected = "tap" if name in TAP_CELLS else "fill" if name in FILL_CELLS else "logic"
-    assert kind == expected
+    assert CELL_KINDS[name] in KINDS
+
+
+# An empty kind list would only skip its tests, so every kind must have a cell.
+def test_every_kind_has_cells():
+    assert LOGIC_CELLS and TAP_CELLS and FILL_CELLS, CELL_KINDS
+    assert CELL_KINDS[LIBRARY["tap"]] == "tap"
+    assert CELL_KINDS[LIBRARY["endcap"]] == "tap"
 
 
 # BUILT CELLS
@@ -85,15 +101,20 @@ def test_fill(name):
     assert facts.check_fill(built(name)) == []
 
 
-# HAND-DRAWN FAULTS
+# DRAWN FAULTS
 WIDTH = 960
 NETS = {"A", "VDD", "VSS"}
 PORTS = ["A", "VDD", "VSS"]
 VSS_RAIL = db.Box(0, -220, WIDTH, 220)
+NWELL_BOX = db.Box(0, 2100, WIDTH, 5430)
+PSD_BOX = db.Box(0, 2400, WIDTH, 4860)
 NMOS = db.Box(240, 480, 720, 1460)
+PMOS = db.Box(240, 2740, 720, 4560)
 GATE = db.Box(415, 300, 545, 4740)
+CONTACT_A = db.Box(400, 1600, 560, 1760)
 PIN_A = db.Box(120, 1535, 360, 1825)
 TAP_WIDTH = 1440
+PTAP = db.Box(240, -150, TAP_WIDTH - 240, 150)
 PTAP_CONTACT = db.Box(640, -80, 800, 80)
 
 
@@ -114,9 +135,9 @@ def template_shapes(width=WIDTH):
 def logic_shapes():
     return template_shapes() + [
         (ACTIV, NMOS, "VSS"),
-        (ACTIV, db.Box(240, 2740, 720, 4560), "VDD"),
+        (ACTIV, PMOS, "VDD"),
         (GATPOLY, GATE, "A"),
-        (CONT, db.Box(400, 1600, 560, 1760), "A"),
+        (CONT, CONTACT_A, "A"),
         (METAL1, PIN_A, "A"),
         (METAL1_PIN, PIN_A, "A"),
         (METAL1_TEXT, db.Text("A", 240, 1680), None),
@@ -125,7 +146,7 @@ def logic_shapes():
 
 def tap_shapes():
     return template_shapes(TAP_WIDTH) + [
-        (ACTIV, db.Box(240, -150, TAP_WIDTH - 240, 150), "VSS"),
+        (ACTIV, PTAP, "VSS"),
         (ACTIV, db.Box(240, 4890, TAP_WIDTH - 240, 5190), "VDD"),
         (CONT, PTAP_CONTACT, "VSS"),
         (CONT, db.Box(640, 4960, 800, 5120), "VDD"),
@@ -191,15 +212,58 @@ def test_boundary_off_site_fails(tmp_path):
     assert facts.check_template(write_cell(tmp_path, shapes))
 
 
+@pytest.mark.parametrize("nwell", [db.Box(5, 2100, WIDTH, 5430), db.Box(0, 2100, WIDTH, 5425)])
+def test_short_nwell_fails(tmp_path, nwell):
+    shapes = replace(logic_shapes(), NWELL, NWELL_BOX, nwell)
+    faults = facts.check_template(write_cell(tmp_path, shapes))
+    assert any("NWell" in fault for fault in faults)
+
+
+def test_short_psd_fails(tmp_path):
+    shapes = replace(logic_shapes(), PSD, PSD_BOX, db.Box(0, 2405, WIDTH, 4860))
+    faults = facts.check_template(write_cell(tmp_path, shapes))
+    assert any("pSD" in fault for fault in faults)
+
+
 def test_active_below_band_fails(tmp_path):
     shapes = replace(logic_shapes(), ACTIV, NMOS, db.Box(240, 470, 720, 1460))
     assert facts.check_active_bands(write_cell(tmp_path, shapes))
+
+
+def test_active_above_band_fails(tmp_path):
+    shapes = replace(logic_shapes(), ACTIV, PMOS, db.Box(240, 2740, 720, 4565))
+    faults = facts.check_active_bands(write_cell(tmp_path, shapes))
+    assert any("PMOS band" in fault for fault in faults)
+
+
+def test_missing_active_fails(tmp_path):
+    shapes = [shape for shape in logic_shapes() if shape[0] != ACTIV]
+    with pytest.raises(facts.MissingLayer, match="Activ"):
+        facts.check_active_bands(write_cell(tmp_path, shapes))
 
 
 def test_gate_near_edge_fails(tmp_path, rules):
     shapes = replace(logic_shapes(), GATPOLY, GATE, db.Box(80, 300, 210, 4740))
     faults = facts.check_edge_clearance(write_cell(tmp_path, shapes), rules)
     assert any("GatPoly" in fault for fault in faults)
+
+
+# Each shape sits 5 nm inside its margin (Activ 105 nm, Cont and Metal1 90 nm).
+@pytest.mark.parametrize("layer, old, new", [
+    (ACTIV, NMOS, db.Box(100, 480, 720, 1460)),
+    (CONT, CONTACT_A, db.Box(WIDTH - 245, 1600, WIDTH - 85, 1760)),
+    (METAL1, PIN_A, db.Box(85, 1535, 360, 1825)),
+])
+def test_shape_near_edge_fails(tmp_path, rules, layer, old, new):
+    shapes = replace(logic_shapes(), layer, old, new)
+    faults = facts.check_edge_clearance(write_cell(tmp_path, shapes), rules)
+    assert any(fault.startswith(facts.LAYER_NAMES[layer] + " ") for fault in faults)
+
+
+def test_supply_strap_at_edge_fails(tmp_path, rules):
+    shapes = logic_shapes() + [(METAL1, db.Box(0, 220, 160, 700), "VSS")]
+    faults = facts.check_edge_clearance(write_cell(tmp_path, shapes), rules)
+    assert any("Metal1 (0,220;160,700)" in fault for fault in faults)
 
 
 def test_pin_off_track_fails(tmp_path):
@@ -217,6 +281,24 @@ def test_missing_label_fails(tmp_path):
 def test_tap_contact_off_grid_fails(tmp_path):
     shapes = replace(tap_shapes(), CONT, PTAP_CONTACT, db.Box(650, -80, 810, 80))
     assert facts.check_tap(write_cell(tmp_path, shapes, "tap"))
+
+
+def test_missing_tap_active_fails(tmp_path):
+    shapes = [shape for shape in tap_shapes() if shape[:2] != (ACTIV, PTAP)]
+    faults = facts.check_tap(write_cell(tmp_path, shapes, "tap"))
+    assert any("no VSS tap Activ" in fault for fault in faults)
+
+
+def test_missing_tap_contact_fails(tmp_path):
+    shapes = [shape for shape in tap_shapes() if shape[:2] != (CONT, PTAP_CONTACT)]
+    faults = facts.check_tap(write_cell(tmp_path, shapes, "tap"))
+    assert any("no contacts on the VSS tap" in fault for fault in faults)
+
+
+def test_tap_contact_on_another_net_fails(tmp_path):
+    shapes = [shape for shape in tap_shapes() if shape[:2] != (CONT, PTAP_CONTACT)] + [(CONT, PTAP_CONTACT, "VDD")]
+    faults = facts.check_tap(write_cell(tmp_path, shapes, "tap"))
+    assert any("expected 'VSS'" in fault for fault in faults)
 
 
 def test_fill_with_active_fails(tmp_path):

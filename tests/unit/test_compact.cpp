@@ -209,6 +209,63 @@ BOOST_AUTO_TEST_CASE(shape_joined_through_its_column_needs_no_space) {
     BOOST_TEST(solved_step(compactor, input) == 310);
 }
 
+// PIN TRACKS AND LEAST WIDTH
+// Tracks lie at 240 + 480 k. A pin column may stay up to track_tolerance right of its track.
+BOOST_AUTO_TEST_CASE(pin_within_its_tolerance_stays) {
+    const Compactor compactor(kit_tech());
+    CompactionInput input = columns_of(2);
+    input.least_step = {775};
+    input.pin_columns = {1};
+    input.track_tolerance = 55;
+
+    // 775 is 55 right of the track at 720
+    CompactionResult result = compactor.solve(input);
+    BOOST_TEST(result.x[1] == 775);
+
+    // 780 is 60 right of it, so the pin moves to 55 left of the next track
+    input.least_step = {780};
+    result = compactor.solve(input);
+    BOOST_TEST(result.x[1] == 1200 - 55);
+
+    // without a tolerance it lands on the track
+    input.track_tolerance = 0;
+    result = compactor.solve(input);
+    BOOST_TEST(result.x[1] == 1200);
+}
+
+BOOST_AUTO_TEST_CASE(least_width_rounds_up_to_sites) {
+    const Compactor compactor(kit_tech());
+    CompactionInput input = columns_of(2);
+    input.shapes = {metal(0, 0, 80, 1000, 1160), metal(1, 1, 80, 1000, 1160)};
+    BOOST_TEST(compactor.solve(input).width == 960);
+
+    input.least_width = 960;
+    BOOST_TEST(compactor.solve(input).width == 960);
+    input.least_width = 1440;
+    BOOST_TEST(compactor.solve(input).width == 1440);
+    input.least_width = 1445;
+    BOOST_TEST(compactor.solve(input).width == 1920);
+}
+
+// RUN PASS LIMIT
+// Column 0 holds a chain of three shapes of net 0 above the one that touches the wire, listed far
+// end first, so that its run grows by one shape a pass and settles on the fourth pass.
+BOOST_AUTO_TEST_CASE(run_pass_limit_stops_compaction) {
+    const Tech tech = kit_tech();
+    CompactionInput input = columns_of(2);
+    input.cell = "chain";
+    input.least_step = {200};
+    input.joins = {Join{Piece::Metal1, 0, 0, 1, 1200, 80}};
+    input.shapes = {metal(0, 0, 80, 1500, 1600), metal(0, 0, 80, 1400, 1500), metal(0, 0, 80, 1280, 1400),
+                    metal(0, 0, 80, 1120, 1280), metal(1, 0, 80, 1120, 1280)};
+
+    BOOST_CHECK_NO_THROW(Compactor(tech, 4).solve(input));
+    const std::string message = error_in_child([&] { Compactor(tech, 3).solve(input); });
+    BOOST_TEST(holds(message, "chain: "));
+    BOOST_TEST(holds(message, "column 0 still grows after 3 passes"));
+    BOOST_TEST(holds(message, "columns 0 and 1"));
+}
+
 // GARBLED INPUT
 
 BOOST_AUTO_TEST_CASE(shape_outside_columns_fails) {

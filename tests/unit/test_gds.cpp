@@ -86,14 +86,18 @@ std::string name_of(int type) {
     return "unknown " + std::to_string(type);
 }
 
-double real_of(const Record& record, std::size_t index) {
-    const std::uint8_t* bytes = record.data.data() + 8 * index;
-    std::uint64_t mantissa = 0;
-    for (int i = 1; i < 8; ++i)
-        mantissa = (mantissa << 8) | bytes[i];
-    const int exponent = (bytes[0] & 0x7F) - 64;
+double decoded(std::uint64_t bits) {
+    const std::uint64_t mantissa = bits & 0x00FFFFFFFFFFFFFFULL;
+    const int exponent = static_cast<int>((bits >> 56) & 0x7F) - 64;
     const double magnitude = std::ldexp(static_cast<double>(mantissa), 4 * exponent - 56);
-    return (bytes[0] & 0x80) ? -magnitude : magnitude;
+    return (bits >> 63) ? -magnitude : magnitude;
+}
+
+double real_of(const Record& record, std::size_t index) {
+    std::uint64_t bits = 0;
+    for (int i = 0; i < 8; ++i)
+        bits = (bits << 8) | record.data.at(8 * index + i);
+    return decoded(bits);
 }
 
 CellLayout small_cell() {
@@ -201,4 +205,18 @@ BOOST_AUTO_TEST_CASE(unknown_layer_fails) {
     const fs::path path = temporary("unknown_layer.gds");
     BOOST_CHECK_THROW(write_gds(cell, tech, path.string()), Error);
     fs::remove(path);
+}
+
+// 1.0 is 0x41 then 0x10: sixteen to the first times one sixteenth.
+BOOST_AUTO_TEST_CASE(reals_round_trip) {
+    BOOST_TEST(gds_real(1.0) == 0x4110000000000000ULL);
+    BOOST_TEST(gds_real(-2.0) == 0xC120000000000000ULL);
+    BOOST_TEST(gds_real(0.0) == 0u);
+    for (double value : {1.0, 2.0, 15.0, 16.0, 17.0, 1000.0, 1e6, 0.5, 0.0625, 1e-3, 1e-9, -2.5, -1000.0}) {
+        BOOST_TEST_CONTEXT(value) {
+            BOOST_TEST(decoded(gds_real(value)) == value);
+            const int top_digit = static_cast<int>((gds_real(value) >> 52) & 0xF);
+            BOOST_TEST(top_digit != 0, "the mantissa is not normalised");
+        }
+    }
 }

@@ -5,6 +5,7 @@
 
 #include "netlist/cdl.hpp"
 #include "route/grid.hpp"
+#include "route/router.hpp"
 #include "symbolic/cell.hpp"
 #include "symbolic/sym.hpp"
 
@@ -138,4 +139,30 @@ BOOST_FIXTURE_TEST_CASE(check_finds_an_unjoined_net, Probe) {
     for (const std::string& problem : grid.check())
         named = named || holds(problem, "net Y does not reach");
     BOOST_TEST(named);
+}
+
+// Contacts of A and B on adjacent rows of column 1 break Gat.b, whatever else the grid lacks.
+BOOST_FIXTURE_TEST_CASE(check_finds_a_broken_rule, Probe) {
+    Grid grid(cell, tech);
+    grid.claim(grid.index(1, 4, Layer::Cont), grid.net_id("A"));
+    grid.claim(grid.index(1, 5, Layer::Cont), grid.net_id("B"));
+    bool named = false;
+    for (const std::string& problem : grid.check())
+        named = named || holds(problem, "Cont of net B at column 1, row 5 breaks a rule against net A");
+    BOOST_TEST(named);
+}
+
+// A routed grid passes, and one lone Metal1 node of Y far from its tree is then the only problem.
+BOOST_FIXTURE_TEST_CASE(check_finds_a_stray_piece, Probe) {
+    Grid grid(cell, tech);
+    Router router(grid);
+    router.run();
+    BOOST_REQUIRE(grid.check().empty());
+
+    const int lone = grid.index(0, 5, Layer::Metal1);
+    BOOST_REQUIRE(grid.owner(lone) == kNoNet);
+    grid.claim(lone, grid.net_id("Y"));
+    const std::vector<std::string> problems = grid.check();
+    BOOST_REQUIRE_EQUAL(problems.size(), 1u);
+    BOOST_TEST(holds(problems.front(), "net Y has a stray piece at column 0, row 5"));
 }

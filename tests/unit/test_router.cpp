@@ -209,6 +209,20 @@ BOOST_AUTO_TEST_CASE(pass_limit_stops_run) {
     }
 }
 
+// culvert_tielo needs seven passes, so a limit of six stops it and one of seven does not.
+BOOST_AUTO_TEST_CASE(pass_limit_at_the_count_tielo_needs) {
+    const Tech tech = kit_tech();
+    const SymbolicCell cell = real_cell("culvert_tielo", tech);
+
+    Grid enough_grid(cell, tech);
+    Router enough(enough_grid, 7);
+    BOOST_TEST(enough.run().passes == 7);
+
+    Grid short_grid(cell, tech);
+    Router short_of(short_grid, 6);
+    BOOST_TEST(holds(error_of([&] { short_of.run(); }), "is still unrouted after 6 rip-up passes"));
+}
+
 // UNROUTABLE NET
 
 // Net A has a gate on column 1 and its pin on column 0, where a strap of net B holds every signal row.
@@ -226,9 +240,7 @@ BOOST_AUTO_TEST_CASE(walled_pin_names_net) {
     gate.device = "MN0";
     gate.net = "A";
     gate.length = 130;
-    gate.activ_lo = cell.grid.nmos_bottom;
-    gate.activ_hi = cell.grid.nmos_bottom + 500;
-    gate.poly_lo = gate.activ_lo - tech.rule("Gat_c");
+    gate.poly_lo = cell.grid.nmos_bottom - tech.rule("Gat_c");
     gate.poly_hi = cell.grid.row_y(3) + tech.rule("Gat_a") / 2;
 
     DiffusionSite& wall = cell.columns[0].diffusions[kNmos];

@@ -181,3 +181,103 @@ BOOST_AUTO_TEST_CASE(stack_follows_rule_file) {
     BOOST_TEST(holds(message, "Gat.d: NMOS gate end cap to the tap's ptap is 0.065 um, needs 0.07 um"));
     BOOST_TEST(holds(message, "Gat.d: PMOS gate end cap to the tap's ntap is 0.065 um, needs 0.07 um"));
 }
+
+// LINES DRAWN EXACTLY AT THEIR RULE, EACH MOVED 5 NM PAST IT
+namespace {
+
+// The "rule: what" part of each violation.
+std::set<std::string> broken_lines(const Template& grid, const Tech& tech) {
+    std::set<std::string> lines;
+    for (const std::string& message : grid.stack_violations(tech))
+        lines.insert(message.substr(0, message.find(" is ")));
+    return lines;
+}
+
+using Lines = std::set<std::string>;
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(lines_at_their_rule_are_exact) {
+    const Tech tech = kit_tech();
+    const Lines exact = {
+        "pSD.j: NMOS gate to the tap's pSD",
+        "pSD.c1: pSD enclosure of the ptap",
+        "Cnt.c: ptap enclosure of a rail contact",
+        "M1.b: NMOS strap to a wire on track 4",
+        "Cnt.e: poly contact on track 4 to NMOS Activ",
+        "Gat.d: poly pad on track 4 to NMOS Activ",
+        "Cnt.e: poly contact on track 6 to PMOS Activ",
+        "Gat.d: poly pad on track 6 to PMOS Activ",
+        "M1.b: PMOS strap to a wire on track 6",
+        "NW.e: NWell enclosure of the ntap",
+        "pSD.i: pSD enclosure of a PMOS gate, above",
+        "pSD.d1: pSD to the ntap",
+        "pSD.d1: ntap to the flipped row's pSD",
+        "Cnt.c: ntap enclosure of a rail contact",
+    };
+    Lines found;
+    for (const Template::Requirement& requirement : Template().stack(tech))
+        if (requirement.measured == requirement.needed)
+            found.insert(requirement.rule + ": " + requirement.what);
+    BOOST_TEST(found == exact, boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(nmos_contact_top_breaks_the_strap_space) {
+    const Tech tech = kit_tech();
+    Template grid;
+    grid.nmos_contact_top += 5;
+    BOOST_TEST(broken_lines(grid, tech) == (Lines{"M1.b: NMOS strap to a wire on track 4"}), boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(pmos_contact_bottom_breaks_the_strap_space) {
+    const Tech tech = kit_tech();
+    Template grid;
+    grid.pmos_contact_bottom -= 5;
+    BOOST_TEST(broken_lines(grid, tech) == (Lines{"M1.b: PMOS strap to a wire on track 6"}), boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(nmos_top_breaks_track_4) {
+    const Tech tech = kit_tech();
+    Template grid;
+    grid.nmos_top += 5;
+    BOOST_TEST(broken_lines(grid, tech) ==
+                   (Lines{"Cnt.e: poly contact on track 4 to NMOS Activ", "Gat.d: poly pad on track 4 to NMOS Activ"}),
+               boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(pmos_bottom_breaks_track_6) {
+    const Tech tech = kit_tech();
+    Template grid;
+    grid.pmos_bottom -= 5;
+    BOOST_TEST(broken_lines(grid, tech) ==
+                   (Lines{"Cnt.e: poly contact on track 6 to PMOS Activ", "Gat.d: poly pad on track 6 to PMOS Activ"}),
+               boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(ptap_top_breaks_its_contact_enclosure) {
+    const Tech tech = kit_tech();
+    Template grid;
+    grid.ptap_top -= 5;
+    BOOST_TEST(broken_lines(grid, tech) == (Lines{"Cnt.c: ptap enclosure of a rail contact"}), boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(ptap_implant_breaks_psd_c1) {
+    const Tech tech = kit_tech();
+    Template grid;
+    grid.ptap_psd_top -= 5;
+    BOOST_TEST(broken_lines(grid, tech) == (Lines{"pSD.c1: pSD enclosure of the ptap"}), boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(ntap_top_breaks_its_contact_enclosure) {
+    const Tech tech = kit_tech();
+    Template grid;
+    grid.ntap_top -= 5;
+    BOOST_TEST(broken_lines(grid, tech) == (Lines{"Cnt.c: ntap enclosure of a rail contact"}), boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(nwell_top_breaks_nw_e) {
+    const Tech tech = kit_tech();
+    Template grid;
+    grid.nwell_top -= 5;
+    BOOST_TEST(broken_lines(grid, tech) == (Lines{"NW.e: NWell enclosure of the ntap"}), boost::test_tools::per_element());
+}

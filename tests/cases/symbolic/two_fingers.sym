@@ -1,0 +1,5 @@
+cell two_fingers
+device MN0 n 1
+device MP0 p 1
+pin A 1
+pin Y 2
