@@ -69,7 +69,7 @@ First review
      - serious
      - With stand-in cells, pSD reaching the VDD edge met the tap's ntap in the flipped row, NMOS Activ sat too close to the tap's ptap, full-width tap strips broke NW.e and pSD.c1 at row ends, and strip contacts merged into bars.
      - pSD from 2.40 to 4.86 in every cell, tap strips 0.24 um in from the sides, strip contacts at x = 0.16 + 0.48 k. The NMOS band start moved again with the second review.
-     - ``signoff run`` drc and abutment pass on all seven cells with real transistors (``make check``, the run of ``doc/budget.rst``).
+     - ``signoff run`` drc and abutment pass on all seven cells with real transistors, in ``make check`` at commit 44e277a, whose layouts are the current ones.
 
 Second review
 -------------
@@ -94,7 +94,7 @@ The three cases below were found by reading the plan. Each was tried with the sh
      - serious
      - With the plan's bands a gate ends 0.03 um from the ptap of a tap across the VSS rail (Gat.d 0.07), its channel is 0.18 um from that tap's pSD (pSD.j 0.30), and pSD passes the PMOS channel by 0.22 um (pSD.i 0.30). The stand-in run had no gates.
      - NMOS band from 0.48 (fingers up to 0.98) and PMOS band up to 4.56 (fingers up to 1.82). The stack table of ``doc/spec.rst`` holds both edges.
-     - ``test_template`` keeps the plan's bands as a case that must fail with Gat.d, pSD.j and pSD.i. A copy of the generator with the plan's bands, run through ``signoff run signoff/culvert.toml --only drc,abutment``, failed drc with pSD.i in culvert_inv_2, culvert_mux2_1, culvert_tiehi and culvert_tielo, and abutment with pSD.j, Gat.d and Cnt.f where a gate faces the tap. With the new bands both checks pass in ``make check``.
+     - ``test_template`` keeps the plan's bands as a case that must fail with Gat.d, pSD.j and pSD.i. A copy of the generator with the plan's bands, run through ``signoff run signoff/culvert.toml --only drc,abutment``, failed drc with pSD.i in culvert_inv_2, culvert_mux2_1, culvert_tiehi and culvert_tielo, and abutment with pSD.j, Gat.d and Cnt.f where a gate faces the tap. The commit that copy was made from is not recorded. A repeat on commit 44e277a with the plan's bands and the stack check taken out stops before drc, because the Y strap of culvert_inv_2 then comes 0.08 um from the VSS rail and the finished-grid check refuses it. The same happens on every earlier commit of the repository, so the drc and abutment result above cannot be repeated as it was run. With the new bands both checks pass in ``make check``.
    * - 3
      - serious
      - With A0 and A1 swapped in the CDL, the layout follows the CDL and passes LVS, and a Verilog taken from the extracted cell describes the same wrong cell, so the logic check passes. The planted swap in the ``.sym`` file cannot show it, because that file holds no wires.

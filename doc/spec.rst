@@ -148,6 +148,18 @@ Routing grid
 
 Columns alternate between diffusion and gate columns. The router works on GatPoly, Metal1, poly contacts and pin pads. Poly runs only in gate columns and, across the channel, in diffusion columns. Poly contacts sit on channel tracks of gate columns. Tracks 1 and 11 carry only straps into their own rail. Metal2 is not used in the cells of this release.
 
+Cell sources
+~~~~~~~~~~~~
+
+Each cell has a CDL schematic and a ``.sym`` placement in ``cells/NAME/``. The generator draws them as written or stops with the file and line of the first entry it cannot draw. These entries stop it:
+
+- a device other than ``sg13_lv_nmos`` or ``sg13_lv_pmos``, or with ``m`` other than 1 (fingers are given as ``ng``)
+- an NMOS body other than VSS or a PMOS body other than VDD, because the taps tie the substrate and the NWell to the rails
+- a finger width (``w`` over ``ng``) off the 5 nm grid
+- a port without a direction in ``*.PININFO``
+- ``metal2 yes`` in a ``.sym`` file
+- two devices on one gate column, a diffusion column that would join two nets, two pins on one column, or a port without a pin column
+
 Tap and fill cells
 ------------------
 

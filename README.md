@@ -25,7 +25,7 @@ make check      # unit and glue tests, a rebuild from source, then signoff run s
 
 ## What the commands need
 
-- `PDK_ROOT` naming the folder that holds `ihp-sg13g2` (0.3.0 is what we build against).
+- `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. The installed kit carries no version number. The newest entry of its `CHANGELOG.md` is "[Unreleased] - 2024-10-14", and that is the kit we build against.
 - CMake, g++ with C++17, and Boost (Graph, Polygon, JSON headers and Test).
 - A Python 3 with the `klayout` module, given as `PYTHON_BASE=...` (the default is `$PYTHON_EXE`, else `python3`). `make check` makes a venv from it in `build/venv` and adds pytest from PyPI for the glue tests.
 - `signoff`, the sign-off command of this machine. It runs the kit's KLayout DRC, Magic and Netgen for LVS and extraction, and ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is in `signoff/pending` with its reason.
