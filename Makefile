@@ -1,5 +1,6 @@
-# The cell list lives in signoff/culvert.toml only.
-CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/culvert.toml | tr -d '",')
+# The cell list lives in the signoff configuration only.
+CONFIG := signoff/culvert.toml
+CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 BUILD := build
 CULVERT := $(BUILD)/cmake/culvert
 PYTHON_BASE ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -12,13 +13,13 @@ ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 ifeq ($(strip $(CELLS)),)
-$(error no cells list in signoff/culvert.toml)
+$(error no cells list in $(CONFIG))
 endif
 endif
 
-.PHONY: library tools cells views test unit glue signoff check side-states clean
+.PHONY: library tools cells extract liberty verilog datasheets views test unit glue signoff check side-states clean
 
-library: tools cells
+library: tools cells extract liberty verilog datasheets
 
 tools:
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
@@ -29,10 +30,27 @@ cells: tools
 	$(CULVERT) cell $(CELLS) --out $(BUILD)
 	$(CULVERT) site --out $(BUILD)
 
+# VIEWS
+# Characterisation simulates the netlists that signoff extracts, as signoff's own checks do.
+extract: cells
+	signoff extract $(CONFIG)
+
+liberty: extract
+	$(CULVERT) characterize $(CONFIG) -j $(JOBS) --out $(BUILD)
+
+verilog: liberty
+	$(CULVERT) verilog $(CONFIG) --out $(BUILD)
+
+datasheets: liberty
+	$(CULVERT) datasheet $(CONFIG) --out $(BUILD)
+
 # The committed views are copied from build/ here only; CI never runs this target.
-views: cells
-	mkdir -p lef
+views: library
+	mkdir -p lef lib verilog doc/datasheets
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(BUILD)/verilog/*.v verilog/
+	cp $(BUILD)/datasheets/*.rst $(BUILD)/svg/*.svg doc/datasheets/
 
 # TESTS
 unit: tools
@@ -44,22 +62,22 @@ $(PYTHON):
 	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q --no-cache-dir klayout
 	$(PYTHON) -m pip install -q --no-cache-dir pytest
 
-glue: cells $(PYTHON)
+glue: library $(PYTHON)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/glue
 
 test: unit glue
 
 # SIGN-OFF
-signoff: cells
+signoff: library
 	@echo "Open items of signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
-	signoff run signoff/culvert.toml
+	signoff run $(CONFIG)
 
 check: test signoff
 
 # STUDY RUNS
 side-states: cells
-	signoff extract signoff/culvert.toml culvert_mux2_1
+	signoff extract $(CONFIG) culvert_mux2_1
 	mkdir -p $(BUILD)/benches
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/benches/
 	cd $(BUILD)/benches && PDK=ihp-sg13g2 ngspice -b ../../benches/mux2_1_side_states.sp

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -6,6 +7,7 @@
 #include <vector>
 
 #include "expand/expand.hpp"
+#include "main/commands.hpp"
 #include "netlist/cdl.hpp"
 #include "route/router.hpp"
 #include "symbolic/cell.hpp"
@@ -21,7 +23,10 @@ namespace {
 const char* kUsage =
     "usage: culvert cell NAME [--cells DIR] [--out DIR] [--rules FILE] [--layers FILE]\n"
     "       culvert site [--out DIR]\n"
-    "       culvert stack [--rules FILE] [--layers FILE]\n";
+    "       culvert stack [--rules FILE] [--layers FILE]\n"
+    "       culvert characterize CONFIG [-j N] [--cells DIR] [--out DIR] [--only CELL]...\n"
+    "       culvert verilog CONFIG [--cells DIR] [--out DIR]\n"
+    "       culvert datasheet CONFIG [--cells DIR] [--out DIR]\n";
 
 struct Options {
     std::string command;
@@ -141,6 +146,21 @@ void print_stack(const Tech& tech) {
 
 int main(int argc, char** argv) {
     try {
+        const std::string command = argc > 1 ? argv[1] : "";
+        const std::vector<std::string> words(argv + std::min(argc, 2), argv + argc);
+        if (command == "characterize") {
+            characterize_command(words);
+            return 0;
+        }
+        if (command == "verilog") {
+            verilog_command(words);
+            return 0;
+        }
+        if (command == "datasheet") {
+            datasheet_command(words);
+            return 0;
+        }
+
         const Options options = parse(argc, argv);
         if (options.command == "cell") {
             if (options.names.empty())

@@ -1,0 +1,484 @@
+#include "characterize/characterize.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <map>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+#include "characterize/deck.hpp"
+#include "characterize/measure.hpp"
+#include "characterize/pool.hpp"
+#include "characterize/screen.hpp"
+#include "netlist/cdl.hpp"
+#include "symbolic/sym.hpp"
+
+namespace culvert {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+std::string lower(std::string text) {
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+struct CellPlan {
+    std::string name;
+    std::string kind;
+    std::vector<std::string> ports;  // as the extracted subckt gives them
+    std::string netlist;
+    CellFunction function;
+    double area = 0;
+    TableGrid grid;
+    std::vector<ArcStates> arcs;
+};
+
+enum class RunKind { Leakage, Screen, Full };
+
+struct Run {
+    RunKind kind = RunKind::Leakage;
+    std::size_t corner = 0, cell = 0, arc = 0;
+    int state = 0;
+    std::vector<std::pair<int, int>> points;
+};
+
+using FullKey = std::tuple<std::size_t, std::size_t, std::size_t, int>;  // corner, cell, arc, state
+
+// CELL SOURCES
+// The function file is written apart from the schematic, so every input and output of the schematic
+// must have its place in the function, and the function may use no other pin.
+void check_function_against_schematic(const CellFunction& function, const Subckt& schematic) {
+    for (const std::string& port : schematic.ports) {
+        if (port == "VDD" || port == "VSS")
+            continue;
+        const char direction = schematic.directions.at(port);
+        const bool input = std::count(function.inputs.begin(), function.inputs.end(), port) > 0;
+        const bool output = std::any_of(function.outputs.begin(), function.outputs.end(),
+                                        [&](const OutputFunction& o) { return o.pin == port; });
+        if (direction == 'I' && !input)
+            throw Error(function.source + ": input " + port + " of the schematic is not used by the function");
+        if (direction == 'O' && !output)
+            throw Error(function.source + ": output " + port + " of the schematic has no function");
+        if ((input && direction != 'I') || (output && direction != 'O'))
+            throw Error(function.source + ": pin " + port + " is used against its direction in " + schematic.source);
+    }
+}
+
+CellPlan plan_cell(const CharacterizeOptions& options, const std::string& name) {
+    const fs::path folder = fs::path(options.cells) / name;
+    const SymCell placement = read_sym((folder / (name + ".sym")).string());
+    const Netlist netlist = read_cdl((folder / (name + ".cdl")).string());
+    const Subckt& schematic = netlist.get(name);
+
+    CellPlan plan;
+    plan.name = name;
+    plan.kind = placement.kind;
+    plan.netlist = fs::absolute(fs::path(options.build) / "extracted" / (name + ".spice")).string();
+    plan.ports = netlist_ports(plan.netlist, name);
+    std::vector<std::string> expected = schematic.ports;
+    if (plan.ports != expected)
+        throw Error(plan.netlist + ": the ports of " + name + " differ from those of " + schematic.source);
+    plan.area = lef_area((fs::path(options.build) / "lef" / (name + ".lef")).string());
+    plan.grid = TableGrid::for_drive(drive_of(name));
+
+    if (plan.kind == "logic") {
+        plan.function = read_function((folder / (name + ".function")).string(), name, schematic.ports);
+        check_function_against_schematic(plan.function, schematic);
+        plan.arcs = side_states(plan.function);
+        for (const ArcStates& arc : plan.arcs)
+            if (arc.kind != ArcKind::Combinational)
+                throw Error(name + ": the three-state arcs of " + arc.output + " are not characterised yet");
+    } else if (fs::exists(folder / (name + ".function"))) {
+        throw Error((folder / (name + ".function")).string() + ": a " + plan.kind + " cell has no function");
+    } else {
+        plan.function.cell = name;
+    }
+    return plan;
+}
+
+// DECKS
+std::string state_text(const std::map<std::string, bool>& side) {
+    std::string text;
+    for (const auto& [pin, value] : side)
+        text += (text.empty() ? "" : " ") + pin + "=" + (value ? "1" : "0");
+    return text.empty() ? "no other input" : text;
+}
+
+std::string run_label(const Run& run, const std::vector<CellPlan>& plans, const std::vector<Corner>& corners) {
+    const CellPlan& plan = plans[run.cell];
+    std::string label = plan.name;
+    if (run.kind == RunKind::Leakage) {
+        label += " leakage";
+    } else {
+        const ArcStates& arc = plan.arcs[run.arc];
+        label += " " + arc.pin + " to " + arc.output + " (" + state_text(arc.states[run.state].inputs) + ")";
+        if (run.kind == RunKind::Screen)
+            label += " screen";
+    }
+    return label + ", " + corners[run.corner].name;
+}
+
+Job make_job(const Run& run, const std::vector<CellPlan>& plans, const std::vector<Corner>& corners,
+             const CharacterizeOptions& options) {
+    const CellPlan& plan = plans[run.cell];
+    DeckSetup setup{options.pdk_root, plan.netlist, plan.name, plan.ports, corners[run.corner]};
+
+    Job job;
+    job.label = run_label(run, plans, corners);
+    job.spiceinit = spiceinit_text(options.pdk_root);
+    fs::path folder = fs::path(options.build) / "characterize" / corners[run.corner].name / plan.name;
+    if (run.kind == RunKind::Leakage) {
+        job.folder = (folder / "leakage").string();
+        job.deck = leakage_deck_text(setup, plan.function.outputs.empty() ? std::vector<std::map<std::string, bool>>{}
+                                                                          : input_states(plan.function));
+        return job;
+    }
+
+    const ArcStates& arc = plan.arcs[run.arc];
+    ArcDeck deck;
+    deck.pin = arc.pin;
+    deck.output = arc.output;
+    deck.positive = arc.positive;
+    deck.side = arc.states[run.state].inputs;
+    deck.points = run.points;
+    deck.grid = plan.grid;
+    deck.title = job.label;
+    job.folder = (folder / (arc.pin + "_" + arc.output + (arc.positive ? "_positive" : "_negative") + "_state" +
+                            std::to_string(run.state) + (run.kind == RunKind::Screen ? "_screen" : "")))
+                     .string();
+    job.deck = arc_deck_text(setup, deck);
+    return job;
+}
+
+std::vector<std::pair<int, int>> full_grid(const TableGrid& grid) {
+    std::vector<std::pair<int, int>> points;
+    for (int i = 0; i < static_cast<int>(grid.slews.size()); ++i)
+        for (int j = 0; j < static_cast<int>(grid.loads.size()); ++j)
+            points.emplace_back(i, j);
+    return points;
+}
+
+// RESULTS
+// The output must stand within 1% of the supply of its rail at the start and at the end of each half,
+// or the half was too short for the load and its figures would be cut off.
+void check_levels(const PointResult& point, bool positive, double vdd, const std::string& label) {
+    const double start = positive ? 0 : vdd, middle = positive ? vdd : 0;
+    const double levels[] = {point.level_start, point.level_middle, point.level_end};
+    const double wanted[] = {start, middle, start};
+    const char* names[] = {"start", "middle", "end"};
+    for (int k = 0; k < 3; ++k)
+        if (std::fabs(levels[k] - wanted[k]) > 0.01 * vdd)
+            throw Error(label + ": at grid point (" + std::to_string(point.slew) + ", " + std::to_string(point.load) +
+                        ") the output stands at " + std::to_string(levels[k]) + " V at the " + names[k] +
+                        " of its window, not at " + std::to_string(wanted[k]) + " V");
+}
+
+std::map<std::string, bool> with_pin(std::map<std::string, bool> side, const std::string& pin, bool level) {
+    side[pin] = level;
+    return side;
+}
+
+struct Results {
+    std::map<std::pair<std::size_t, std::size_t>, std::vector<double>> leakage;  // corner, cell; W per state
+    std::map<FullKey, std::vector<PointResult>> screens;
+    std::map<FullKey, std::vector<PointResult>> fulls;
+};
+
+double leakage_of(const Results& results, const CellPlan& plan, std::size_t corner, std::size_t cell,
+                  const std::map<std::string, bool>& inputs) {
+    const std::vector<std::map<std::string, bool>> states = input_states(plan.function);
+    const auto found = std::find(states.begin(), states.end(), inputs);
+    if (found == states.end())
+        throw Error(plan.name + ": no leakage state " + state_text(inputs));
+    return results.leakage.at({corner, cell}).at(found - states.begin());
+}
+
+// The tables of one output edge of one side state's full run.
+EdgeTables edge_tables(const std::vector<PointResult>& points, const CellPlan& plan, const ArcStates& arc, bool rise,
+                       double vdd, double leak_low, double leak_high) {
+    const std::size_t slews = plan.grid.slews.size(), loads = plan.grid.loads.size();
+    EdgeTables tables;
+    tables.delay.assign(slews, std::vector<double>(loads, 0));
+    tables.transition = tables.delay;
+    tables.energy = tables.delay;
+    const bool first = rise == arc.positive;  // the output edge on the pin's rising edge
+    for (const PointResult& point : points) {
+        const double load = plan.grid.loads.at(point.load) * 1e-12;
+        const double leakage = (leak_low + leak_high) / 2;
+        tables.delay[point.slew][point.load] = 1e9 * (first ? point.delay_first : point.delay_second);
+        tables.transition[point.slew][point.load] = 1e9 * (first ? point.transition_first : point.transition_second);
+        const double charge = first ? point.supply_first : point.supply_second;
+        const double span = first ? point.span_first : point.span_second;
+        tables.energy[point.slew][point.load] = 1e12 * internal_energy(charge, vdd, leakage, span, load, rise);
+    }
+    return tables;
+}
+
+}  // namespace
+
+// HELPERS
+std::vector<std::string> netlist_ports(const std::string& path, const std::string& name) {
+    std::ifstream in(path);
+    if (!in)
+        throw Error("cannot read the extracted netlist " + path + " (run signoff extract)");
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;)
+            words.push_back(word);
+        if (words.size() >= 2 && lower(words[0]) == ".subckt" && words[1] == name)
+            return {words.begin() + 2, words.end()};
+    }
+    throw Error(path + " has no subckt " + name);
+}
+
+double lef_area(const std::string& path) {
+    std::ifstream in(path);
+    if (!in)
+        throw Error("cannot read " + path);
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string keyword, by, end;
+        double width = 0, height = 0;
+        if ((fields >> keyword) && keyword == "SIZE") {
+            if (!(fields >> width >> by >> height >> end) || by != "BY" || end != ";" || width <= 0 || height <= 0)
+                throw Error(path + ": cannot read \"" + line + "\"");
+            return width * height;
+        }
+    }
+    throw Error(path + " has no SIZE line");
+}
+
+int drive_of(const std::string& cell) {
+    const auto underscore = cell.rfind('_');
+    if (underscore == std::string::npos || underscore + 1 == cell.size())
+        return 1;
+    const std::string tail = cell.substr(underscore + 1);
+    if (!std::all_of(tail.begin(), tail.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); }))
+        return 1;
+    const int drive = std::stoi(tail);
+    if (drive < 1)
+        throw Error(cell + " has drive " + tail);
+    return drive;
+}
+
+double internal_energy(double supply_charge, double vdd, double leakage_power, double span, double load,
+                       bool charges_load) {
+    return -vdd * supply_charge - leakage_power * span - (charges_load ? load * vdd * vdd : 0);
+}
+
+// THE RUN
+std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
+    const SignoffConfig config = read_signoff_config(options.config);
+    std::vector<std::string> names = config.cells;
+    if (!options.only.empty()) {
+        for (const std::string& name : options.only)
+            if (std::find(names.begin(), names.end(), name) == names.end())
+                throw Error(name + " is not a cell of " + options.config);
+        names = options.only;
+    }
+    if (options.pdk_root.empty())
+        throw Error("PDK_ROOT is not set, so the kit's models cannot be found");
+
+    std::vector<CellPlan> plans;
+    for (const std::string& name : names)
+        plans.push_back(plan_cell(options, name));
+    const std::vector<Corner>& corners = config.corners;
+
+    // FIRST PHASE: LEAKAGE, SCREENS AND ARCS WITH ONE STATE
+    std::vector<Run> first;
+    for (std::size_t corner = 0; corner < corners.size(); ++corner)
+        for (std::size_t cell = 0; cell < plans.size(); ++cell) {
+            first.push_back({RunKind::Leakage, corner, cell, 0, 0, {}});
+            const CellPlan& plan = plans[cell];
+            const int centre = plan.grid.centre();
+            const int last = static_cast<int>(plan.grid.slews.size()) - 1;
+            for (std::size_t arc = 0; arc < plan.arcs.size(); ++arc) {
+                const int count = static_cast<int>(plan.arcs[arc].states.size());
+                if (count == 1) {
+                    first.push_back({RunKind::Full, corner, cell, arc, 0, full_grid(plan.grid)});
+                    continue;
+                }
+                for (int state = 0; state < count; ++state)
+                    first.push_back({RunKind::Screen, corner, cell, arc, state, {{centre, centre}, {last, last}}});
+            }
+        }
+
+    Results results;
+    std::size_t finished = 0, total = first.size();
+    auto progress = [&](const Job& job, double seconds) {
+        ++finished;
+        if (options.progress)
+            *options.progress << "characterize [" << finished << "/" << total << "] " << job.label << ", "
+                              << std::fixed << std::setprecision(1) << seconds << " s" << std::endl;
+    };
+    auto run_phase = [&](const std::vector<Run>& runs) {
+        std::vector<Job> jobs;
+        for (const Run& run : runs)
+            jobs.push_back(make_job(run, plans, corners, options));
+        const std::vector<std::string> logs = run_jobs(jobs, options.workers, progress);
+        for (std::size_t k = 0; k < runs.size(); ++k) {
+            const Run& run = runs[k];
+            const std::string where = jobs[k].label + " (" + jobs[k].folder + ")";
+            if (run.kind == RunKind::Leakage) {
+                const int count = plans[run.cell].function.outputs.empty()
+                                      ? 1
+                                      : static_cast<int>(input_states(plans[run.cell].function).size());
+                results.leakage[{run.corner, run.cell}] = parse_leakage_output(logs[k], count, where);
+                continue;
+            }
+            std::vector<PointResult> points = parse_arc_output(logs[k], run.points, where);
+            const bool positive = plans[run.cell].arcs[run.arc].positive;
+            for (const PointResult& point : points)
+                check_levels(point, positive, corners[run.corner].vdd, where);
+            const FullKey key{run.corner, run.cell, run.arc, run.state};
+            (run.kind == RunKind::Screen ? results.screens : results.fulls)[key] = std::move(points);
+        }
+    };
+    run_phase(first);
+
+    // SECOND PHASE: FULL TABLES FOR THE GROUPS
+    std::map<std::tuple<std::size_t, std::size_t, std::size_t>, std::vector<StateGroup>> groups;
+    std::vector<Run> second;
+    for (std::size_t corner = 0; corner < corners.size(); ++corner)
+        for (std::size_t cell = 0; cell < plans.size(); ++cell)
+            for (std::size_t arc = 0; arc < plans[cell].arcs.size(); ++arc) {
+                const ArcStates& states = plans[cell].arcs[arc];
+                if (states.states.size() == 1) {
+                    groups[{corner, cell, arc}] = {StateGroup{{0}, 0, 0}};
+                    continue;
+                }
+                std::vector<ScreenedState> screened;
+                for (int state = 0; state < static_cast<int>(states.states.size()); ++state) {
+                    const std::vector<PointResult>& points = results.screens.at({corner, cell, arc, state});
+                    const PointResult& centre = points.at(0);
+                    const PointResult& far = points.at(1);
+                    ScreenedState s;
+                    s.state = state;
+                    s.centre_rise = states.positive ? centre.delay_first : centre.delay_second;
+                    s.centre_fall = states.positive ? centre.delay_second : centre.delay_first;
+                    s.corner_rise = states.positive ? far.delay_first : far.delay_second;
+                    s.corner_fall = states.positive ? far.delay_second : far.delay_first;
+                    screened.push_back(s);
+                }
+                const std::vector<StateGroup> found = group_states(screened);
+                groups[{corner, cell, arc}] = found;
+                std::set<int> wanted;
+                for (const StateGroup& group : found) {
+                    wanted.insert(group.slowest_rise);
+                    wanted.insert(group.slowest_fall);
+                }
+                for (int state : wanted)
+                    second.push_back({RunKind::Full, corner, cell, arc, state, full_grid(plans[cell].grid)});
+            }
+    total += second.size();
+    run_phase(second);
+
+    // LIBRARIES
+    std::vector<LibraryModel> libraries;
+    for (std::size_t corner = 0; corner < corners.size(); ++corner) {
+        const double vdd = corners[corner].vdd;
+        LibraryModel library;
+        library.name = "culvert_" + corners[corner].name;
+        library.corner = corners[corner];
+        for (std::size_t cell = 0; cell < plans.size(); ++cell) {
+            const CellPlan& plan = plans[cell];
+            CellModel model;
+            model.name = plan.name;
+            model.kind = plan.kind;
+            model.area = plan.area;
+            model.drive = drive_of(plan.name);
+            model.function = plan.function;
+            model.grid = plan.grid;
+
+            // LEAKAGE
+            const std::vector<double>& power = results.leakage.at({corner, cell});
+            if (plan.function.outputs.empty()) {
+                model.leakage.push_back({{}, "", 1e12 * power.at(0)});
+            } else {
+                const auto states = input_states(plan.function);
+                for (std::size_t k = 0; k < states.size(); ++k) {
+                    SideState state;
+                    state.inputs = states[k];
+                    model.leakage.push_back({states[k], state.when(), 1e12 * power.at(k)});
+                }
+            }
+
+            // ARCS
+            std::map<std::pair<std::string, std::string>, int> per_pin;
+            for (std::size_t arc = 0; arc < plan.arcs.size(); ++arc)
+                per_pin[{plan.arcs[arc].pin, plan.arcs[arc].output}] +=
+                    static_cast<int>(groups.at({corner, cell, arc}).size());
+
+            std::map<std::string, std::vector<PinCapacitance>> capacitances;
+            for (std::size_t arc = 0; arc < plan.arcs.size(); ++arc) {
+                const ArcStates& states = plan.arcs[arc];
+                for (const StateGroup& group : groups.at({corner, cell, arc})) {
+                    TimingArc timing;
+                    timing.pin = states.pin;
+                    timing.output = states.output;
+                    timing.kind = states.kind;
+                    timing.positive = states.positive;
+                    for (int member : group.members)
+                        timing.states.push_back(states.states[member]);
+                    if (per_pin.at({states.pin, states.output}) > 1)
+                        timing.when = when_of(timing.states);
+
+                    for (bool rise : {true, false}) {
+                        const int member = rise ? group.slowest_rise : group.slowest_fall;
+                        const SideState& state = states.states[member];
+                        const double low = leakage_of(results, plan, corner, cell, with_pin(state.inputs, states.pin, false));
+                        const double high = leakage_of(results, plan, corner, cell, with_pin(state.inputs, states.pin, true));
+                        const EdgeTables tables = edge_tables(results.fulls.at({corner, cell, arc, member}), plan,
+                                                              states, rise, vdd, low, high);
+                        (rise ? timing.rise : timing.fall) = tables;
+                        (rise ? timing.has_rise : timing.has_fall) = true;
+                    }
+                    model.arcs.push_back(timing);
+                }
+
+                // Every full run of the pin gives its charge at the centre point.
+                const int centre = plan.grid.centre();
+                for (const auto& [key, points] : results.fulls) {
+                    if (std::get<0>(key) != corner || std::get<1>(key) != cell || std::get<2>(key) != arc)
+                        continue;
+                    for (const PointResult& point : points)
+                        if (point.slew == centre && point.load == centre)
+                            capacitances[states.pin].push_back(
+                                {1e12 * -point.pin_first / vdd, 1e12 * point.pin_second / vdd});
+                }
+            }
+            for (const std::string& input : plan.function.inputs) {
+                const auto found = capacitances.find(input);
+                if (found == capacitances.end() || found->second.empty())
+                    throw Error(plan.name + ": input " + input + " has no run to measure its capacitance at " +
+                                corners[corner].name);
+                PinCapacitance mean;
+                for (const PinCapacitance& c : found->second) {
+                    mean.rise += c.rise / static_cast<double>(found->second.size());
+                    mean.fall += c.fall / static_cast<double>(found->second.size());
+                }
+                if (!(mean.rise > 0) || !(mean.fall > 0))
+                    throw Error(plan.name + ": input " + input + " measures a capacitance of " +
+                                std::to_string(mean.rise) + " pF rising and " + std::to_string(mean.fall) +
+                                " pF falling at " + corners[corner].name);
+                model.capacitance[input] = mean;
+            }
+            library.cells.push_back(model);
+        }
+        libraries.push_back(library);
+    }
+    return libraries;
+}
+
+}  // namespace culvert

@@ -1,0 +1,37 @@
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "characterize/model.hpp"
+
+namespace culvert {
+
+struct CharacterizeOptions {
+    std::string config;           // signoff/culvert.toml
+    std::string cells = "cells";  // cells/NAME/NAME.{cdl,sym,function}
+    std::string build = "build";  // reads extracted/ and lef/, runs in characterize/
+    std::string pdk_root;
+    int workers = 1;
+    std::vector<std::string> only;  // a subset of the configuration's cells; empty for all
+    std::ostream* progress = nullptr;
+};
+
+// Every cell of the configuration at every corner of it, one library per corner.
+std::vector<LibraryModel> characterize(const CharacterizeOptions& options);
+
+// The ports of the subckt NAME in an extracted netlist, in order.
+std::vector<std::string> netlist_ports(const std::string& path, const std::string& name);
+
+// The area of a cell from the SIZE line of its LEF, in um2.
+double lef_area(const std::string& path);
+
+// The drive in a cell's name (culvert_inv_2 gives 2); a name without one has drive 1.
+int drive_of(const std::string& cell);
+
+// The energy of one edge with the leakage and, where the cell charges it, the load taken out (J).
+double internal_energy(double supply_charge, double vdd, double leakage_power, double span, double load,
+                       bool charges_load);
+
+}  // namespace culvert

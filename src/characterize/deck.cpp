@@ -1,0 +1,230 @@
+#include "characterize/deck.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cstdio>
+#include <sstream>
+
+#include "geometry/base.hpp"
+
+namespace culvert {
+
+namespace {
+
+std::string lower(std::string text) {
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// Full precision, so a deck states exactly the grid that the Liberty will carry.
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.10g", value);
+    return text;
+}
+
+bool is_supply(const std::string& port) { return port == "VDD" || port == "VSS"; }
+
+void header(std::ostringstream& deck, const DeckSetup& setup, const std::string& title) {
+    const Corner& c = setup.corner;
+    deck << "* " << title << "\n"
+         << ".lib " << setup.pdk_root << "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib "
+         << mos_section(c.process) << "\n"
+         << ".include " << setup.netlist << "\n"
+         << ".temp " << number(c.temp) << "\n\n";
+}
+
+// The cell between its supplies, with every input driven by a source of its own.
+void instance(std::ostringstream& deck, const DeckSetup& setup, const std::map<std::string, std::string>& drives,
+              const std::string& load_on) {
+    deck << "vvdd vdd 0 " << number(setup.corner.vdd) << "\n"
+         << "vvss vss 0 0\n";
+    for (const auto& [port, drive] : drives)
+        deck << source_name(port) << " " << net_name(port) << " 0 " << drive << "\n";
+    deck << "xcell";
+    for (const std::string& port : setup.ports)
+        deck << " " << net_name(port);
+    deck << " " << setup.cell << "\n";
+    if (!load_on.empty())
+        deck << "cload " << net_name(load_on) << " 0 {load}\n";
+    deck << "\n";
+}
+
+}  // namespace
+
+std::string mos_section(const std::string& process) {
+    static const char* const known[] = {"tt", "ss", "ff", "sf", "fs"};
+    if (std::find(std::begin(known), std::end(known), process) == std::end(known))
+        throw Error("process corner '" + process + "' is not one of tt, ss, ff, sf and fs");
+    return "mos_" + process;
+}
+
+std::string net_name(const std::string& port) { return lower(port); }
+
+std::string source_name(const std::string& port) { return "vin_" + lower(port); }
+
+std::string spiceinit_text(const std::string& pdk_root) {
+    const std::string folder = pdk_root + "/ihp-sg13g2/libs.tech/ngspice/osdi/";
+    return "osdi '" + folder + "psp103.osdi'\nosdi '" + folder + "psp103_nqs.osdi'\n";
+}
+
+// ARC DECK
+// Each grid point is one transient: the pin ramps up at t1 and down at t2, and each half is long
+// enough for the output to settle. The echoed line per point holds, in order: the delay and output
+// transition of the first and the second edge, the charge from VDD and through the pin source in
+// each half, the length of each half, and the output level at t1, t2 and the end.
+std::string arc_deck_text(const DeckSetup& setup, const ArcDeck& arc) {
+    const double vdd = setup.corner.vdd;
+    if (arc.points.empty())
+        throw Error(setup.cell + ": an arc deck without grid points");
+    for (const auto& [slew, load] : arc.points)
+        if (slew < 0 || load < 0 || slew >= static_cast<int>(arc.grid.slews.size()) ||
+            load >= static_cast<int>(arc.grid.loads.size()))
+            throw Error(setup.cell + ": grid point (" + std::to_string(slew) + ", " + std::to_string(load) +
+                        ") lies outside the grid");
+    if (std::find(setup.ports.begin(), setup.ports.end(), arc.pin) == setup.ports.end() ||
+        std::find(setup.ports.begin(), setup.ports.end(), arc.output) == setup.ports.end())
+        throw Error(setup.cell + ": the arc " + arc.pin + " to " + arc.output + " names a pin that is not a port");
+
+    std::map<std::string, std::string> drives;
+    for (const std::string& port : setup.ports) {
+        if (is_supply(port) || port == arc.output)
+            continue;
+        if (port == arc.pin) {
+            drives[port] = "pwl(0 0 {t1} 0 {t1+ramp} " + number(vdd) + " {t2} " + number(vdd) + " {t2+ramp} 0)";
+            continue;
+        }
+        const auto side = arc.side.find(port);
+        if (side == arc.side.end())
+            throw Error(setup.cell + ": the arc " + arc.pin + " to " + arc.output + " has no level for input " + port);
+        drives[port] = side->second ? number(vdd) : "0";
+    }
+
+    std::ostringstream deck;
+    header(deck, setup, arc.title);
+    deck << ".param t1=100p ramp=100p t2=5n load=1f\n";
+    instance(deck, setup, drives, arc.output);
+
+    const std::string in = "v(" + net_name(arc.pin) + ")", out = "v(" + net_name(arc.output) + ")";
+    const std::string half = number(vdd / 2), low = number(0.2 * vdd), high = number(0.8 * vdd);
+    const char* first = arc.positive ? "rise" : "fall";
+    const char* second = arc.positive ? "fall" : "rise";
+    auto transition = [&](const char* name, const char* edge, int count) {
+        const bool rising = std::string(edge) == "rise";
+        deck << "  meas tran " << name << " trig " << out << " val=" << (rising ? low : high) << " " << edge << "="
+             << count << " targ " << out << " val=" << (rising ? high : low) << " " << edge << "=" << count << "\n";
+    };
+
+    deck << ".control\n"
+         << "set num_threads=1\n"
+         << "compose slew_index values";
+    for (const auto& point : arc.points)
+        deck << " " << point.first;
+    deck << "\ncompose load_index values";
+    for (const auto& point : arc.points)
+        deck << " " << point.second;
+    deck << "\ncompose slews values";
+    for (const auto& point : arc.points)
+        deck << " " << number(arc.grid.slews.at(point.first) * 1e-9);
+    deck << "\ncompose loads values";
+    for (const auto& point : arc.points)
+        deck << " " << number(arc.grid.loads.at(point.second) * 1e-12);
+    deck << "\nsetplot const\n"
+         << "let k = 0\n"
+         << "while k < " << arc.points.size() << "\n"
+         << "  let slew = slews[k]\n"
+         << "  let load = loads[k]\n"
+         << "  let ramp = slew / 0.6\n"
+         << "  let settle = 1e-9 + 15e3 * load\n"
+         << "  let t1 = 100e-12\n"
+         << "  let t2 = t1 + ramp + settle\n"
+         << "  let tstop = t2 + ramp + settle\n"
+         << "  let step = (20e-12 + 1e3 * load) / 10\n"
+         << "  if ramp / 10 < step\n"
+         << "    let step = ramp / 10\n"
+         << "  end\n"
+         << "  if step > 10e-12\n"
+         << "    let step = 10e-12\n"
+         << "  end\n"
+         << "  if step < 1e-12\n"
+         << "    let step = 1e-12\n"
+         << "  end\n"
+         << "  let i = slew_index[k]\n"
+         << "  let j = load_index[k]\n"
+         << "  alterparam ramp = $&ramp\n"
+         << "  alterparam t2 = $&t2\n"
+         << "  alterparam load = $&load\n"
+         << "  reset\n"
+         << "  tran $&step $&tstop 0 $&step\n"
+         << "  meas tran delay_first trig " << in << " val=" << half << " rise=1 targ " << out << " val=" << half << " "
+         << first << "=1\n"
+         << "  meas tran delay_second trig " << in << " val=" << half << " fall=1 targ " << out << " val=" << half
+         << " " << second << "=1\n";
+    transition("transition_first", first, 1);
+    transition("transition_second", second, 1);
+    deck << "  meas tran supply_first integ i(vvdd) from=$&t1 to=$&t2\n"
+         << "  meas tran supply_second integ i(vvdd) from=$&t2 to=$&tstop\n"
+         << "  meas tran pin_first integ i(" << source_name(arc.pin) << ") from=$&t1 to=$&t2\n"
+         << "  meas tran pin_second integ i(" << source_name(arc.pin) << ") from=$&t2 to=$&tstop\n"
+         << "  meas tran level_start find " << out << " at=$&t1\n"
+         << "  meas tran level_middle find " << out << " at=$&t2\n"
+         << "  let last = tstop - step\n"
+         << "  meas tran level_end find " << out << " at=$&last\n"
+         << "  let span_first = t2 - t1\n"
+         << "  let span_second = tstop - t2\n"
+         << "  echo \"point $&i $&j $&delay_first $&transition_first $&delay_second $&transition_second "
+            "$&supply_first $&supply_second $&pin_first $&pin_second $&span_first $&span_second "
+            "$&level_start $&level_middle $&level_end\"\n"
+         << "  destroy all\n"
+         << "  setplot const\n"
+         << "  let k = k + 1\n"
+         << "end\n"
+         << ".endc\n"
+         << ".end\n";
+    return deck.str();
+}
+
+// LEAKAGE DECK
+// One operating point per input state. The echoed power is what every source delivers, in W.
+std::string leakage_deck_text(const DeckSetup& setup, const std::vector<std::map<std::string, bool>>& states) {
+    const double vdd = setup.corner.vdd;
+    std::map<std::string, std::string> drives;
+    std::vector<std::string> inputs;
+    if (!states.empty())
+        for (const auto& [pin, value] : states.front()) {
+            if (std::find(setup.ports.begin(), setup.ports.end(), pin) == setup.ports.end())
+                throw Error(setup.cell + ": leakage state names " + pin + ", which is not a port");
+            drives[pin] = "0";
+            inputs.push_back(pin);
+        }
+
+    std::ostringstream deck;
+    header(deck, setup, setup.cell + " leakage, " + setup.corner.name);
+    instance(deck, setup, drives, "");
+
+    std::string power = number(vdd) + " * i(vvdd)";
+    for (const std::string& pin : inputs)
+        power += " + v(" + net_name(pin) + ") * i(" + source_name(pin) + ")";
+
+    deck << ".control\n"
+         << "set num_threads=1\n";
+    const std::size_t count = states.empty() ? 1 : states.size();
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!states.empty())
+            for (const auto& [pin, value] : states[k]) {
+                if (!drives.count(pin))
+                    throw Error(setup.cell + ": leakage states name different inputs");
+                deck << "alter " << source_name(pin) << " dc = " << (value ? number(vdd) : "0") << "\n";
+            }
+        deck << "op\n"
+             << "let power = -(" << power << ")\n"
+             << "echo \"state " << k << " $&power\"\n"
+             << "destroy all\n";
+    }
+    deck << ".endc\n"
+         << ".end\n";
+    return deck.str();
+}
+
+}  // namespace culvert

@@ -1,0 +1,74 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterize/config.hpp"
+#include "characterize/function.hpp"
+
+namespace culvert {
+
+// The kit's slew index (ns) and, scaled to the cell's drive, its load index (pF).
+struct TableGrid {
+    std::vector<double> slews;
+    std::vector<double> loads;
+
+    static TableGrid for_drive(int drive);
+    int centre() const { return static_cast<int>(slews.size()) / 2; }
+};
+
+using Table = std::vector<std::vector<double>>;  // [slew][load]
+
+// Delay and transition in ns, energy in pJ, for the output's rising and falling edges.
+struct EdgeTables {
+    Table delay, transition, energy;
+};
+
+struct TimingArc {
+    std::string pin;
+    std::string output;
+    ArcKind kind = ArcKind::Combinational;
+    bool positive = true;
+    std::string when;               // empty where one arc covers every side state of the pin
+    std::vector<SideState> states;  // the side states that the arc stands for
+    bool has_rise = false, has_fall = false;
+    EdgeTables rise, fall;
+};
+
+struct PinCapacitance {
+    double rise = 0, fall = 0;  // pF, charge over swing with the input rising or falling
+};
+
+struct LeakageState {
+    std::map<std::string, bool> inputs;
+    std::string when;
+    double power = 0;  // pW
+};
+
+struct CellModel {
+    std::string name;
+    std::string kind;  // logic, tap or fill
+    double area = 0;   // um2
+    int drive = 0;
+    CellFunction function;
+    TableGrid grid;
+    std::vector<TimingArc> arcs;
+    std::map<std::string, PinCapacitance> capacitance;
+    std::vector<LeakageState> leakage;
+
+    double leakage_average() const;
+    double max_capacitance() const { return grid.loads.empty() ? 0 : grid.loads.back(); }
+};
+
+struct LibraryModel {
+    std::string name;  // culvert_CORNER
+    Corner corner;
+    std::vector<CellModel> cells;
+};
+
+// A when condition for a set of full side states: the common literals where the set is a whole
+// cube of the free inputs, else the states joined by |.
+std::string when_of(const std::vector<SideState>& states);
+
+}  // namespace culvert

@@ -1,0 +1,32 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterize/function.hpp"
+#include "views/liberty_read.hpp"
+
+namespace culvert {
+
+struct VerilogCell {
+    std::string name;
+    std::string kind;                        // logic, tap or fill, from the .sym
+    std::vector<std::string> ports;          // in the CDL's order, without VDD and VSS
+    std::map<std::string, char> directions;  // 'I', 'O' or 'B' from *.PININFO
+    const CellFunction* function = nullptr;  // logic cells only
+    const LibertyGroup* cell = nullptr;      // the cell in the typical Liberty; logic cells only
+    const LibertyGroup* library = nullptr;
+    std::string sources;                     // the files named in the first line
+};
+
+std::string verilog_text(const VerilogCell& cell);
+
+// Reads cells/NAME/NAME.cdl, .sym and .function; liberty_path is only named in the first line.
+std::string cell_verilog(const std::string& name, const std::string& cells_folder, const LibertyGroup& typical,
+                         const std::string& liberty_path);
+
+// Index of the middle point of a table axis; an axis of even length has none.
+std::size_t middle_index(const std::vector<double>& points, const std::string& where);
+
+}  // namespace culvert

@@ -1,0 +1,4 @@
+include = "corners.toml"
+
+[library]
+cells = ["culvert_inv_2"

@@ -1,0 +1,4 @@
+include = "absent.toml"
+
+[library]
+cells = ["culvert_inv_2"]

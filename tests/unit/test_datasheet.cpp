@@ -1,0 +1,170 @@
+#define BOOST_TEST_MODULE test_datasheet
+#include <boost/test/unit_test.hpp>
+
+#include "support.hpp"
+
+#include <cstdlib>
+#include <memory>
+#include <string>
+
+#include "views/datasheet.hpp"
+#include "views/liberty_read.hpp"
+
+using namespace culvert;
+using namespace culvert::testing;
+
+namespace {
+
+const std::string kCases = source_path("tests/cases/liberty/");
+
+std::string kit_folder() {
+    const char* root = std::getenv("PDK_ROOT");
+    BOOST_REQUIRE_MESSAGE(root && *root, "PDK_ROOT must name the PDK directory");
+    return std::string(root) + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib";
+}
+
+// The two corners of the CI config, read from the case files, with the kit's Liberty where it has one.
+struct Pages {
+    LibertyGroup typical = read_liberty(kCases + "culvert_typ_1p20V_27C.lib");
+    LibertyGroup slow = read_liberty(kCases + "culvert_slow_1p08V_m40C.lib");
+    std::unique_ptr<LibertyGroup> kit;
+    DatasheetInputs inputs;
+
+    Pages() {
+        inputs.cells_folder = source_path("cells");
+        inputs.config_path = "signoff/culvert.toml";
+        inputs.kit_files = kit_liberty_files(kit_folder(), "$PDK_ROOT/lib");
+        const Corner typical_corner{"typ_1p20V_27C", "tt", 1.20, 27};
+        const Corner slow_corner{"slow_1p08V_m40C", "ss", 1.08, -40};
+        const KitLiberty* kit_file = kit_liberty_for(inputs.kit_files, typical_corner);
+        BOOST_REQUIRE(kit_file);
+        kit = std::make_unique<LibertyGroup>(read_liberty(kit_file->path));
+        inputs.corners.push_back(
+            {typical_corner, "build/lib/culvert_typ_1p20V_27C.lib", &typical, kit_file, kit.get()});
+        inputs.corners.push_back({slow_corner, "build/lib/culvert_slow_1p08V_m40C.lib", &slow,
+                                  kit_liberty_for(inputs.kit_files, slow_corner), nullptr});
+        BOOST_REQUIRE(!inputs.corners.back().kit);
+    }
+
+    std::string page(const std::string& cell) {
+        inputs.cell = cell;
+        return datasheet_text(inputs);
+    }
+};
+
+}  // namespace
+
+// FIGURES
+BOOST_AUTO_TEST_CASE(three_significant_digits) {
+    BOOST_TEST(significant(0.362528) == "0.363");
+    BOOST_TEST(significant(0.0012345) == "0.00123");
+    BOOST_TEST(significant(12.449) == "12.4");
+    BOOST_TEST(significant(9.996) == "10.0");
+    BOOST_TEST(significant(246.339) == "246");
+    BOOST_TEST(significant(1234.5) == "1230");  // no decimals past the third digit
+    BOOST_TEST(significant(-40) == "-40.0");
+    BOOST_TEST(significant(0) == "0");
+}
+
+BOOST_AUTO_TEST_CASE(drive_resistance_of_the_case_inverter) {
+    const LibertyGroup library = read_liberty(kCases + "culvert_typ_1p20V_27C.lib");
+    const LibertyGroup& y = liberty_pin(liberty_cell(library, "culvert_inv_2"), "Y");
+    const LibertyTable rise = slew_load_table(liberty_table_group(*y.find("timing"), "cell_rise"), library);
+
+    // Row 3 (slew 0.3294 ns) of cell_rise holds 0.414492 ns at 0.1296 pF and 0.973278 ns at 0.36 pF.
+    const double hand = (0.973278 - 0.414492) / (0.36 - 0.1296);  // ns / pF = kOhm, 2.42529
+    BOOST_TEST(drive_resistance(rise, 0.3294, liberty_units(library)) == hand, boost::test_tools::tolerance(1e-9));
+    BOOST_TEST(significant(hand) == "2.43");
+}
+
+BOOST_AUTO_TEST_CASE(kit_files_by_name) {
+    const std::vector<KitLiberty> files = kit_liberty_files(kit_folder(), "$PDK_ROOT/lib");
+    BOOST_REQUIRE(files.size() == 6u);
+    const KitLiberty* typical = nullptr;
+    for (const KitLiberty& file : files)
+        if (file.corner == "typ_1p20V_25C")
+            typical = &file;
+    BOOST_REQUIRE(typical);
+    BOOST_TEST(typical->process == "tt");
+    BOOST_TEST(typical->vdd == 1.2);
+    BOOST_TEST(typical->temp == 25);
+    BOOST_TEST(typical->shown == "$PDK_ROOT/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+    for (const KitLiberty& file : files)
+        if (file.corner == "fast_1p32V_m40C")
+            BOOST_TEST(file.temp == -40);
+    BOOST_TEST(holds(error_of([] { kit_liberty_files(kCases + "absent"); }), "does not exist"));
+}
+
+BOOST_AUTO_TEST_CASE(nearest_kit_corner_in_both_orders) {
+    const Corner corner{"typ_1p20V_27C", "tt", 1.20, 27};
+    const KitLiberty near{"near.lib", "near.lib", "typ_1p20V_25C", "tt", 1.20, 25};
+    const KitLiberty far{"far.lib", "far.lib", "typ_1p20V_31C", "tt", 1.20, 31};
+
+    const std::vector<KitLiberty> near_first{near, far}, far_first{far, near};
+    BOOST_TEST(kit_liberty_for(near_first, corner)->path == "near.lib");
+    BOOST_TEST(kit_liberty_for(far_first, corner)->path == "near.lib");
+
+    const KitLiberty hot{"hot.lib", "hot.lib", "typ_1p20V_33C", "tt", 1.20, 33};
+    const KitLiberty other_supply{"supply.lib", "supply.lib", "typ_1p50V_27C", "tt", 1.50, 27};
+    const KitLiberty other_process{"slow.lib", "slow.lib", "slow_1p20V_27C", "ss", 1.20, 27};
+    BOOST_TEST(!kit_liberty_for({hot, other_supply, other_process}, corner));
+}
+
+// PAGES
+BOOST_AUTO_TEST_CASE(inverter_page) {
+    Pages pages;
+    const std::string text = pages.page("culvert_inv_2");
+
+    BOOST_TEST(text.rfind(".. Generated by culvert datasheet from signoff/culvert.toml, ", 0) == 0u);
+    BOOST_TEST(holds(text.substr(0, text.find('\n')), "sg13g2_stdcell_typ_1p20V_25C.lib; do not edit."));
+    BOOST_TEST(holds(text, "\n\nculvert_inv_2\n=============\n\nculvert_inv_2 is a logic cell"), text);
+    BOOST_TEST(holds(text, "   Y = !A\n"));
+    BOOST_TEST(holds(text, ".. image:: culvert_inv_2.svg\n"));
+    BOOST_TEST(holds(text, "The cell covers 9.68 µm² (sg13g2_inv_2 covers 7.26 µm²)"));
+    BOOST_TEST(holds(text, "signoff extract"));
+
+    // Pin A: 0.00561 pF here, 0.00544 pF at the slow corner, and 0.00567488 pF in the kit.
+    BOOST_TEST(holds(text, "   * - A\n     - input\n     - 5.61\n     - 5.44\n     - 5.67\n"), text);
+
+    // Delay 0.414492 and 0.35265 ns at index (3, 3); the drive is the hand calculation above.
+    BOOST_TEST(holds(text, "   * - A to Y\n     - culvert_inv_2\n     - 0.414\n     - 0.353\n"), text);
+    BOOST_TEST(holds(text, "     - 2.43\n"), text);
+
+    // The kit's cell_rise at our middle point, which is also its own index (3, 3), is 0.362528 ns. Its drive
+    // is (0.692684 - 0.362528) / (0.36 - 0.1296) = 1.43 kOhm.
+    BOOST_TEST(holds(text, "   * - A to Y\n     - sg13g2_inv_2\n     - 0.363\n"), text);
+    BOOST_TEST(holds(text, "     - 1.43\n"), text);
+
+    BOOST_TEST(holds(text, "     - 111 pW\n     - 126 pW at typ_1p20V_25C\n"), text);
+    BOOST_TEST(holds(text, "     - no kit Liberty at this corner\n"), text);
+    BOOST_TEST(holds(text, "The kit ships no Liberty for the slow process at 1.08 V and -40 °C"), text);
+    BOOST_TEST(holds(text, "at 25 °C"));
+}
+
+BOOST_AUTO_TEST_CASE(mux_page_matches_kit_arcs_by_condition) {
+    Pages pages;
+    const std::string text = pages.page("culvert_mux2_1");
+    BOOST_TEST(holds(text, "   * - S to X when !A0&A1\n     - sg13g2_mux2_1\n     - 0."), text);
+    BOOST_TEST(holds(text, "   * - S to X when A0&!A1\n     - sg13g2_mux2_1\n     - 0."), text);
+    BOOST_TEST(!holds(text, "no arc"), text);
+}
+
+BOOST_AUTO_TEST_CASE(cells_without_arcs_or_counterpart) {
+    Pages pages;
+    const std::string tap = pages.page("culvert_tap");
+    BOOST_TEST(holds(tap, "is a well tap"));
+    BOOST_TEST(holds(tap, "The kit has no sg13g2_tap, so this cell has no kit figures."));
+    BOOST_TEST(holds(tap, "The cell has no signal pins, only VDD and VSS."));
+    BOOST_TEST(holds(tap, "has no timing arcs"));
+
+    const std::string tie = pages.page("culvert_tiehi");
+    BOOST_TEST(holds(tie, "   * - L_HI\n     - output\n     - n/a\n"), tie);
+    BOOST_TEST(holds(tie, "sg13g2_tiehi leakage"));
+}
+
+BOOST_AUTO_TEST_CASE(missing_cell_stops) {
+    Pages pages;
+    const LibertyGroup bare = parse_liberty("library (bare) {\n  time_unit : \"1ns\";\n}\n", "bare.lib");
+    pages.inputs.corners[1].library = &bare;
+    BOOST_TEST(holds(error_of([&] { pages.page("culvert_inv_2"); }), "bare.lib: no cell culvert_inv_2"));
+}

@@ -1,0 +1,110 @@
+#define BOOST_TEST_MODULE test_deck
+#include <boost/test/unit_test.hpp>
+
+#include "support.hpp"
+
+#include <string>
+
+#include "characterize/deck.hpp"
+
+using namespace culvert;
+using namespace culvert::testing;
+
+namespace {
+
+DeckSetup mux_setup(const std::string& process = "tt", double vdd = 1.2) {
+    DeckSetup setup;
+    setup.pdk_root = "/kit";
+    setup.netlist = "/project/build/extracted/culvert_mux2_1.spice";
+    setup.cell = "culvert_mux2_1";
+    setup.ports = {"A0", "A1", "S", "X", "VDD", "VSS"};
+    setup.corner = {"slow", process, vdd, -40};
+    return setup;
+}
+
+ArcDeck a0_arc() {
+    ArcDeck arc;
+    arc.pin = "A0";
+    arc.output = "X";
+    arc.positive = true;
+    arc.side = {{"A1", true}, {"S", false}};
+    arc.points = {{3, 3}, {6, 6}};
+    arc.grid = TableGrid::for_drive(1);
+    arc.title = "culvert_mux2_1 A0 to X";
+    return arc;
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(arc_deck_drives_and_measures) {
+    const std::string deck = arc_deck_text(mux_setup("ss", 1.08), a0_arc());
+    BOOST_TEST(deck.rfind("* culvert_mux2_1 A0 to X\n", 0) == 0);
+    BOOST_TEST(holds(deck, ".lib /kit/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss\n"));
+    BOOST_TEST(holds(deck, ".include /project/build/extracted/culvert_mux2_1.spice\n"));
+    BOOST_TEST(holds(deck, ".temp -40\n"));
+    BOOST_TEST(holds(deck, "vvdd vdd 0 1.08\n"));
+    BOOST_TEST(holds(deck, "vin_a0 a0 0 pwl(0 0 {t1} 0 {t1+ramp} 1.08 {t2} 1.08 {t2+ramp} 0)\n"));
+    BOOST_TEST(holds(deck, "vin_a1 a1 0 1.08\n"));
+    BOOST_TEST(holds(deck, "vin_s s 0 0\n"));
+    BOOST_TEST(holds(deck, "xcell a0 a1 s x vdd vss culvert_mux2_1\n"));
+    BOOST_TEST(holds(deck, "cload x 0 {load}\n"));
+    BOOST_TEST(holds(deck, "set num_threads=1\n"));
+    BOOST_TEST(holds(deck, "compose slews values 3.294e-10 2.5074e-09\n"));
+    BOOST_TEST(holds(deck, "compose loads values 6.48e-14 3e-13\n"));
+    BOOST_TEST(holds(deck, "let ramp = slew / 0.6\n"));
+
+    // 50 % for delay and 20 to 80 % for transitions, both of 1.08 V
+    BOOST_TEST(holds(deck, "meas tran delay_first trig v(a0) val=0.54 rise=1 targ v(x) val=0.54 rise=1\n"));
+    BOOST_TEST(holds(deck, "meas tran delay_second trig v(a0) val=0.54 fall=1 targ v(x) val=0.54 fall=1\n"));
+    BOOST_TEST(holds(deck, "meas tran transition_first trig v(x) val=0.216 rise=1 targ v(x) val=0.864 rise=1\n"));
+    BOOST_TEST(holds(deck, "meas tran transition_second trig v(x) val=0.864 fall=1 targ v(x) val=0.216 fall=1\n"));
+    BOOST_TEST(holds(deck, "integ i(vvdd) from=$&t1 to=$&t2\n"));
+    BOOST_TEST(holds(deck, "integ i(vin_a0) from=$&t2 to=$&tstop\n"));
+}
+
+// A negative arc's output falls on the pin's rising edge.
+BOOST_AUTO_TEST_CASE(negative_arc_swaps_output_edges) {
+    ArcDeck arc = a0_arc();
+    arc.positive = false;
+    const std::string deck = arc_deck_text(mux_setup(), arc);
+    BOOST_TEST(holds(deck, "meas tran delay_first trig v(a0) val=0.6 rise=1 targ v(x) val=0.6 fall=1\n"));
+    BOOST_TEST(holds(deck, "meas tran transition_first trig v(x) val=0.96 fall=1 targ v(x) val=0.24 fall=1\n"));
+    BOOST_TEST(holds(deck, "meas tran delay_second trig v(a0) val=0.6 fall=1 targ v(x) val=0.6 rise=1\n"));
+}
+
+BOOST_AUTO_TEST_CASE(bad_arcs_fail) {
+    ArcDeck missing = a0_arc();
+    missing.side.erase("S");
+    BOOST_TEST(holds(error_of([&] { arc_deck_text(mux_setup(), missing); }), "no level for input S"));
+
+    ArcDeck stranger = a0_arc();
+    stranger.pin = "B";
+    BOOST_TEST(holds(error_of([&] { arc_deck_text(mux_setup(), stranger); }), "not a port"));
+
+    ArcDeck empty = a0_arc();
+    empty.points.clear();
+    BOOST_TEST(holds(error_of([&] { arc_deck_text(mux_setup(), empty); }), "without grid points"));
+
+    ArcDeck outside = a0_arc();
+    outside.points = {{7, 3}};
+    BOOST_TEST(holds(error_of([&] { arc_deck_text(mux_setup(), outside); }), "(7, 3) lies outside the grid"));
+
+    BOOST_TEST(holds(error_of([] { arc_deck_text(mux_setup("slowish"), a0_arc()); }), "slowish"));
+}
+
+BOOST_AUTO_TEST_CASE(leakage_deck_has_every_state) {
+    const std::string deck = leakage_deck_text(mux_setup(), {{{"A0", false}, {"A1", true}, {"S", false}},
+                                                             {{"A0", true}, {"A1", true}, {"S", true}}});
+    BOOST_TEST(holds(deck, "alter vin_a1 dc = 1.2\n"));
+    BOOST_TEST(holds(deck, "alter vin_s dc = 0\n"));
+    BOOST_TEST(holds(deck, "echo \"state 0 $&power\"\n"));
+    BOOST_TEST(holds(deck, "echo \"state 1 $&power\"\n"));
+    BOOST_TEST(holds(deck, "let power = -(1.2 * i(vvdd) + v(a0) * i(vin_a0) + v(a1) * i(vin_a1) + v(s) * i(vin_s))\n"));
+    BOOST_TEST(!holds(deck, "cload"));
+}
+
+BOOST_AUTO_TEST_CASE(spiceinit_loads_the_kit_models) {
+    const std::string text = spiceinit_text("/kit");
+    BOOST_TEST(holds(text, "osdi '/kit/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'\n"));
+    BOOST_TEST(holds(text, "psp103_nqs.osdi"));
+}
