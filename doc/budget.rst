@@ -1,7 +1,7 @@
 Measured budget
 ===============
 
-These times replace the estimates of the budget table in the plan for the parts that exist now. They come from one run on 2026-12-19, in a fresh clone of commit 44e277a, on the CI machine kind (8 cores reported by ``nproc``, 24 GiB). Each step ran once held to two cores with ``taskset -c 0,1`` and ``JOBS=2``, and once on all eight cores with ``JOBS=8``. The two build lines ran twice each, and both runs are given. ``signoff run`` starts its own tool processes, so its checks overlap and their times do not add up to the whole run.
+These times replace the estimates of the budget table in the plan for the parts that exist now. The build and sign-off figures come from one run on 2026-12-19, in a fresh clone of commit 44e277a, on the CI machine kind (8 cores reported by ``nproc``, 24 GiB). Each step ran once held to two cores with ``taskset -c 0,1`` and ``JOBS=2``, and once on all eight cores with ``JOBS=8``. The two build lines ran twice each, and both runs are given. ``signoff run`` starts its own tool processes, so its checks overlap and their times do not add up to the whole run.
 
 .. list-table::
    :header-rows: 1
@@ -57,4 +57,37 @@ The first ``make glue`` in a fresh clone also makes the venv and installs pytest
 
 The kit's DRC takes about 1 s a cell here, far less than the 22 s that the plan assumed, because our cells are small and flat. The whole of ``.ci/run`` on a clean clone with an empty HOME took 36 s on eight cores at commit 59e974b, including ``apt-get update`` and the package installs.
 
-Not measured yet: characterisation, block place and route, and the router fault's fresh compile inside ``signoff run``. Those parts are not built, and their lines of the plan's table stay estimates until they are.
+Characterisation
+----------------
+
+``culvert characterize signoff/culvert.toml`` ran in a fresh clone of commit 2a34bb4 after ``make library``, on 2026-12-19, once for all seven cells and once for each cell alone (``--only``), held to two cores with ``taskset -c 0,1`` and ``-j 2``, then on all eight cores with ``-j 8``. Both corners are in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - ngspice runs
+     - ``-j 2``
+     - ``-j 8``
+   * - culvert_inv_2
+     - 2 full arcs, 2 leakage
+     - 4.9 s
+     - 5.7 s
+   * - culvert_mux2_1
+     - 8 full arcs, 8 screens, 2 leakage
+     - 47.8 s
+     - 27.8 s
+   * - culvert_tiehi, culvert_tielo, culvert_tap, culvert_fill_1, culvert_fill_4
+     - 2 leakage each
+     - 0.2 s each
+     - 0.1 to 0.2 s each
+   * - all seven, one run
+     - 10 full arcs, 8 screens, 14 leakage
+     - 49.7 s
+     - 31.9 s
+
+A full 7 x 7 arc of culvert_mux2_1 takes about 10 s on one core and one of culvert_inv_2 about 5 s. All cores help less than the count suggests, because the screens must finish before the grouped arcs start, and the last arcs of the second phase run alone.
+
+The plan budgets 15 minutes on 2 cores for the release 2 cells at two corners, from about 50 full arcs after screening at 32 s each. At the 10 s that our mux arcs take, 50 arcs need about 500 s of one core, or about 4 minutes on two, and twice that if the wider cells' arcs take twice as long. Screens add under 1 s each. So the budget holds with room to spare, as far as these cells can tell. The group count of mux4_1 is measured when it is built.
+
+Not measured yet: block place and route, and the router fault's fresh compile inside ``signoff run``. Those parts are not built, and their lines of the plan's table stay estimates until they are.

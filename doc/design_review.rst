@@ -38,8 +38,8 @@ First review
    * - R5
      - moderate
      - Side states where the output cannot move make the measure fail, so no Liberty is written.
-     - Only side states where the output depends on the pin.
-     - The characterisation issue (step 2).
+     - Only side states where the output depends on the pin, and data arcs of three-state outputs with the driver on.
+     - ``test_function`` enumerates the side states of culvert_mux2_1 (A0 only with S low, A1 only with S high, S only where A0 and A1 differ, in two senses) and of a three-state buffer (data arcs with the driver on, enable and disable arcs from TE_B). ``make library`` characterises culvert_mux2_1 at both CI corners and ``signoff run`` arcs passes on it.
    * - R6
      - serious
      - The internal high level was read after the restorer had pulled N to VDD.
@@ -54,7 +54,7 @@ First review
      - serious
      - The pass mux is slowest in the cold, while the CI slow corner was hot, and the characteriser read only the locked corners.
      - The CI slow corner is slow_1p08V_m40C, which is in the locked limits. ``make temps`` adds the other three.
-     - The characterisation issue and ``make temps`` (step 7).
+     - ``test_config`` reads corners from a configuration and from the file it includes, refuses a corner defined twice, and ``culvert characterize`` writes one Liberty per corner it reads. ``make check`` builds and signs off ``lib/culvert_slow_1p08V_m40C.lib``. ``make temps`` is step 7 and stands in ``signoff/pending``.
    * - R9
      - serious
      - Neither LVS fault could fail LVS: the router's own grid check would stop the patched build, and CMake in a copied build folder compiles the original sources.
@@ -64,7 +64,7 @@ First review
      - serious
      - Characterising every side state of mux4_1 would take about 89 minutes of CI on 2 cores.
      - Screening at two grid points, ``num_threads=1`` in every deck.
-     - The characterisation issue.
+     - ``test_screen`` groups screened states (the slowest leads with the states given in every order, the 5 % edge, members near each other), ``test_deck`` finds ``num_threads=1`` in the deck, and ``doc/budget.rst`` gives the measured characterisation time with two cores and with all of them.
    * - R11
      - serious
      - With stand-in cells, pSD reaching the VDD edge met the tap's ntap in the flipped row, NMOS Activ sat too close to the tap's ptap, full-width tap strips broke NW.e and pSD.c1 at row ends, and strip contacts merged into bars.
@@ -89,7 +89,7 @@ The three cases below were found by reading the plan. Each was tried with the sh
      - serious
      - Liberty writes the S arc of culvert_mux2_1 from its slowest side state only, so hold analysis after the mux sees the slower path and passes where the faster path fails. ``make side-states`` (``benches/mux2_1_side_states.sp`` on the extracted cell at ff, 1.32 V, -40 C, 5 fF load, 50 ps ramp) gave 53.5 ps from S rising with A1 = 1 and 87.7 ps from S falling with A0 = 1, both for X rising. The slower state is the one that passes through the select inverter, one stage more, as expected.
      - Side states that differ by more than 5 % are written as arcs of their own with ``when``, and the S arcs are split by sense (``doc/spec.rst``, characterisation rules).
-     - Not built yet. ``brief:arcs:hold_side_states`` in ``signoff/pending`` until the characterisation issue.
+     - ``culvert characterize`` screens the side states and writes culvert_mux2_1's S arcs as two arcs with ``when`` (``!A0&A1``, positive unate, and ``A0&!A1``, negative unate), so hold analysis sees the direct path. ``signoff run`` arcs checks each against ngspice in its own state.
    * - 2
      - serious
      - With the plan's bands a gate ends 0.03 um from the ptap of a tap across the VSS rail (Gat.d 0.07), its channel is 0.18 um from that tap's pSD (pSD.j 0.30), and pSD passes the PMOS channel by 0.22 um (pSD.i 0.30). The stand-in run had no gates.
@@ -99,4 +99,44 @@ The three cases below were found by reading the plan. Each was tried with the sh
      - serious
      - With A0 and A1 swapped in the CDL, the layout follows the CDL and passes LVS, and a Verilog taken from the extracted cell describes the same wrong cell, so the logic check passes. The planted swap in the ``.sym`` file cannot show it, because that file holds no wires.
      - A function file written for each cell is the source of the Liberty and Verilog functions, and the planted fault swaps A0 and A1 in the CDL.
-     - Not built yet. ``brief:logic:function_source`` and ``brief:fault:mux2_pin_swap`` in ``signoff/pending`` until the characterisation issue.
+     - ``cells/NAME/NAME.function`` is the source of the Liberty and Verilog functions. The fault ``mux2_pin_swap`` swaps A0 and A1 on the gates in the CDL (with the pin columns following, so the cell still routes) and ``signoff run`` faults shows logic catching it.
+
+Second round
+------------
+
+These are the findings of the second round of the plan's review. Each names the part that covers it, or the step that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R12
+     - serious
+     - With only the free-node predicate patched, the finished-grid check still stops the router fault's build, so it never reaches lvs.
+     - The planted router bug has a second hunk that stops the grid check's walk of the nets.
+     - Not built yet. The fault comes with step 3 and stands in ``signoff/pending`` as ``brief:fault:router_shared_point``.
+   * - R13
+     - serious
+     - A fault build that runs ``make cells`` stops on the copied CMake cache.
+     - Fault builds use the copied binary or configure a fresh folder.
+     - ``mux2_pin_swap`` runs ``build/cmake/culvert cell culvert_mux2_1`` in signoff's copy and is caught by logic. The other three faults come with step 3.
+   * - R14
+     - serious
+     - ORFS stops without a buffer in the Liberty.
+     - culvert_buf_4 moves into release 1.
+     - Not built yet. ``brief:cell:culvert_buf_4`` in ``signoff/pending``, step 3.
+   * - R15
+     - serious
+     - Keeping the larger value of near states needs every state run in full, and writing the slowest state alone hides the mux's fast select path from hold analysis.
+     - States are grouped at the screened points, each group gets one table from its slowest member and is written with ``when``, split by sense for a select pin.
+     - ``test_screen`` and the S arcs of culvert_mux2_1 in ``lib/`` (case 1 of the second review above). The characterisation time is in ``doc/budget.rst``.
+   * - R16
+     - moderate
+     - ``tapcell -distance 15`` gives a checkerboard, so a per-row tap test fails on any block wider than about 17 um.
+     - The tap policy is stated per rail.
+     - Not built yet. The glue test on the routed tiny block comes with step 4.

@@ -208,15 +208,57 @@ A cell is named ``culvert_FUNCTION_DRIVE``. Pin names follow the kit, so that a 
 
 culvert_mux2_1 is sized for this template, not copied from the kit. Its select devices sit next to X_N in both stacks, so gate columns 5 and 7 each carry S in one band and S_N in the other, split on tracks 4 and 6.
 
-The function column of this table is the source of each cell's function. The Liberty and Verilog views will take their functions from a function file written for each cell, never from the schematic or the layout, so that a wrong schematic cannot agree with its own views.
+Each logic cell's function is written in ``cells/NAME/NAME.function`` (for example ``X = (!S & A0) | (S & A1)``, and for a three-state output a second line such as ``Z.three_state = TE_B``). The Liberty and Verilog functions are taken from that file, never from the schematic or the layout, so a wrong schematic cannot agree with its own views. The characteriser stops when an input or output of the schematic has no place in the function.
 
-Characterisation rules
-----------------------
+Characterisation
+----------------
 
-These come with the characterisation issue and are fixed here so that the tables serve hold as well as setup.
+``culvert characterize signoff/culvert.toml`` simulates the netlists that ``signoff extract`` writes, at every corner of the configuration and its includes, and writes ``build/lib/culvert_CORNER.lib``. Units and thresholds are the kit's.
 
-- An arc runs only in side states where the output depends on its pin.
-- Where the side states of an arc differ in delay by more than 5 %, each state is written as its own arc with ``when``, and the S arcs of a mux are split by sense, so that timing analysis can take the least delay for hold and the greatest for setup.
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - delay
+     - 50 % of the input to 50 % of the output
+   * - transition
+     - 20 % to 80 % of the output, written as measured
+   * - input waveform
+     - a straight ramp whose 20 % to 80 % time is the slew index
+   * - slew index (ns)
+     - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074
+   * - load index (pF)
+     - 0.001, then 0.078, 0.13, 0.216, 0.36, 0.6 and 1.0 times 0.3 pF per unit of drive (the number at the end of the cell's name), as in the kit
+   * - max_capacitance
+     - the last load index point
+   * - input capacitance
+     - charge through the input source over the swing, at the middle grid point, averaged over the pin's runs, rising and falling apart
+   * - leakage
+     - DC power of every source in each input state, with ``when``, and their mean as the cell's figure
+   * - energy
+     - supply charge times VDD over each half of the run, less leakage over that time and less C VDD squared of the load on the edge that charges it
+
+An arc is characterised only in the side states where the output depends on its pin. Data arcs of a three-state output run with the driver on. Each side state is first screened at the middle grid point and at the largest slew and load. States whose delays all lie within 5 % of each other's at both points form a group. Each group gets one full table, its rise tables from the member slowest on the rising output edge and its fall tables from the one slowest on the falling edge. A group is written with ``when`` unless it is the only arc of its pin. The S arcs of culvert_mux2_1 are split by sense, so timing analysis takes the path through the select inverter for setup and the direct one for hold.
+
+The fall energy of an inverting stage can be negative at the middle grid point, because the rising input returns charge to VDD through the PMOS gate capacitance. The rise and fall energies of a pin together are what the supplies give over a whole cycle.
+
+One ngspice process runs one side state of one arc at one corner and sweeps its grid points in a ``.control`` loop, in its own folder under ``build/characterize/``, with ``num_threads=1``. ``-j`` sets how many run at once (the number of cores by default), and a line is printed as each finishes. A failed measure, an output that has not settled within 1 % of its rail at the end of a half of the run, or a missing grid point stops the run with the cell, the arc and the corner, and no Liberty is written.
+
+Cells without logic
+~~~~~~~~~~~~~~~~~~~
+
+culvert_tap, culvert_fill_1 and culvert_fill_4 are in the Liberty with their area and leakage. Each has a bench of its own (``benches/tap_leakage.sp`` and the two fill benches) that stands in for the logic and arcs checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - tap_leakage, fill_1_leakage, fill_4_leakage
+     - magnitude of the current between VDD and VSS of the cell alone, at 125 C on both CI corners
+     - at most 1 pA
 
 Corners
 -------
@@ -244,3 +286,5 @@ Corners
      - 1.08, 1.08, 1.32 V
      - 125, 150, -40 C
      - ``make temps``, not built yet
+
+The characteriser reads every corner of the configuration it is given and of the files it includes (``test_config``), so a configuration that adds the other three corners gets their Liberty too. ``make temps`` and ``signoff/culvert_temps.toml`` are not written yet.
