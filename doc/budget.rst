@@ -55,7 +55,9 @@ These times replace the estimates of the budget table in the plan for the parts 
 
 The first ``make glue`` in a fresh clone also makes the venv and installs pytest, which took 8 s on two cores.
 
-The kit's DRC takes about 1 s a cell here, far less than the 22 s that the plan assumed, because our cells are small and flat. The whole of ``.ci/run`` on a clean clone with an empty HOME took 36 s on eight cores at commit 59e974b, including ``apt-get update`` and the package installs.
+The kit's DRC takes about 1 s a cell here, far less than the 22 s that the plan assumed, because our cells are small and flat.
+
+The whole of ``.ci/run``, on a clean clone of commit f686fcf with an empty HOME and including ``apt-get update`` and the package installs, took 155 s held to two cores (``taskset -c 0,1``, ``JOBS=2``) and 67 s on all eight. Characterisation was 46 s and 22 s of that. Before characterisation came, at commit 59e974b, it took 36 s on eight cores.
 
 Characterisation
 ----------------
