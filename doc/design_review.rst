@@ -34,7 +34,7 @@ First review
      - serious
      - Generators wrote into the committed view folders, so the rebuilt check compared a file with itself.
      - ``culvert`` writes ``build/`` only. ``make views`` copies LEF into ``lef/`` and CI never runs it.
-     - The glue test ``test_rebuilt_lef`` moves pin A of culvert_inv_2 in a copy of its ``.sym`` and shows that the rebuilt LEF no longer equals the committed one. ``signoff run`` rebuilt compares ``lef/`` with ``build/lef/``.
+     - The glue test ``test_rebuilt_lef`` moves pin A of culvert_inv_2 in a copy of its ``.sym`` and shows that the rebuilt LEF no longer equals the committed one. ``signoff run`` rebuilt compares ``lef/``, ``lib/``, ``verilog/`` and ``doc/datasheets/`` with what ``make library`` has just written under ``build/``.
    * - R5
      - moderate
      - Side states where the output cannot move make the measure fail, so no Liberty is written.

@@ -24,12 +24,6 @@ namespace {
 
 namespace fs = std::filesystem;
 
-std::string lower(std::string text) {
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 struct CellPlan {
     std::string name;
     std::string kind;
@@ -83,8 +77,7 @@ CellPlan plan_cell(const CharacterizeOptions& options, const std::string& name) 
     plan.kind = placement.kind;
     plan.netlist = fs::absolute(fs::path(options.build) / "extracted" / (name + ".spice")).string();
     plan.ports = netlist_ports(plan.netlist, name);
-    std::vector<std::string> expected = schematic.ports;
-    if (plan.ports != expected)
+    if (plan.ports != schematic.ports)
         throw Error(plan.netlist + ": the ports of " + name + " differ from those of " + schematic.source);
     plan.area = lef_area((fs::path(options.build) / "lef" / (name + ".lef")).string());
     plan.grid = TableGrid::for_drive(drive_of(name));
@@ -231,11 +224,8 @@ std::vector<std::string> netlist_ports(const std::string& path, const std::strin
         throw Error("cannot read the extracted netlist " + path + " (run signoff extract)");
     std::string line;
     while (std::getline(in, line)) {
-        std::istringstream fields(line);
-        std::vector<std::string> words;
-        for (std::string word; fields >> word;)
-            words.push_back(word);
-        if (words.size() >= 2 && lower(words[0]) == ".subckt" && words[1] == name)
+        const std::vector<std::string> words = words_of(line);
+        if (words.size() >= 2 && lower_case(words[0]) == ".subckt" && words[1] == name)
             return {words.begin() + 2, words.end()};
     }
     throw Error(path + " has no subckt " + name);

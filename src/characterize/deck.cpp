@@ -11,12 +11,6 @@ namespace culvert {
 
 namespace {
 
-std::string lower(std::string text) {
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 // Full precision, so a deck states exactly the grid that the Liberty will carry.
 std::string number(double value) {
     char text[32];
@@ -60,9 +54,9 @@ std::string mos_section(const std::string& process) {
     return "mos_" + process;
 }
 
-std::string net_name(const std::string& port) { return lower(port); }
+std::string net_name(const std::string& port) { return lower_case(port); }
 
-std::string source_name(const std::string& port) { return "vin_" + lower(port); }
+std::string source_name(const std::string& port) { return "vin_" + lower_case(port); }
 
 std::string spiceinit_text(const std::string& pdk_root) {
     const std::string folder = pdk_root + "/ihp-sg13g2/libs.tech/ngspice/osdi/";

@@ -268,12 +268,7 @@ CellFunction parse_function(const std::string& text, const std::string& source_n
 }
 
 CellFunction read_function(const std::string& path, const std::string& cell, const std::vector<std::string>& ports) {
-    std::ifstream in(path);
-    if (!in)
-        throw Error("cannot read the function file " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return parse_function(text.str(), path, cell, ports);
+    return parse_function(read_text(path, "the function file"), path, cell, ports);
 }
 
 // SIDE STATES

@@ -51,10 +51,7 @@ std::vector<PointResult> parse_arc_output(const std::string& text, const std::ve
     int number = 0;
     while (std::getline(lines, line)) {
         ++number;
-        std::istringstream fields(line);
-        std::vector<std::string> words;
-        for (std::string word; fields >> word;)
-            words.push_back(word);
+        const std::vector<std::string> words = words_of(line);
         if (words.empty() || words[0] != "point")
             continue;
         if (words.size() != 16)
@@ -98,10 +95,7 @@ std::vector<double> parse_leakage_output(const std::string& text, int count, con
     int number = 0;
     while (std::getline(lines, line)) {
         ++number;
-        std::istringstream fields(line);
-        std::vector<std::string> words;
-        for (std::string word; fields >> word;)
-            words.push_back(word);
+        const std::vector<std::string> words = words_of(line);
         if (words.empty() || words[0] != "state")
             continue;
         if (words.size() != 3)

@@ -29,15 +29,6 @@ void write_file(const fs::path& path, const std::string& text) {
         throw Error("cannot write " + path.string());
 }
 
-std::string read_file(const fs::path& path) {
-    std::ifstream in(path);
-    if (!in)
-        throw Error("cannot read " + path.string());
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 // ngspice in the job's folder, its output in run.log there.
 std::string run_one(const Job& job) {
     const fs::path folder(job.folder);
@@ -64,7 +55,7 @@ std::string run_one(const Job& job) {
     int status = 0;
     if (waitpid(child, &status, 0) != child)
         throw Error(job.label + ": lost the ngspice process");
-    const std::string log = read_file(folder / "run.log");
+    const std::string log = read_text((folder / "run.log").string(), "the ngspice log");
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw Error(job.label + ": ngspice " +
                     (WIFEXITED(status) ? "exited with " + std::to_string(WEXITSTATUS(status))

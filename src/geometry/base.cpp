@@ -1,8 +1,11 @@
 #include "geometry/base.hpp"
 
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
+#include <sstream>
 
 namespace culvert {
 
@@ -34,6 +37,31 @@ Coord snap_up(Coord value, Coord grid) {
 Coord snap_down(Coord value, Coord grid) {
     Coord remainder = ((value % grid) + grid) % grid;
     return value - remainder;
+}
+
+std::string lower_case(std::string text) {
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::vector<std::string> words_of(const std::string& text) {
+    std::istringstream stream(text);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+std::string read_text(const std::string& path, const std::string& what) {
+    std::ifstream stream(path, std::ios::binary);
+    if (!stream)
+        throw Error("cannot read " + what + " " + path);
+    std::ostringstream text;
+    text << stream.rdbuf();
+    if (stream.bad())
+        throw Error("cannot read " + what + " " + path);
+    return text.str();
 }
 
 }  // namespace culvert

@@ -3,6 +3,7 @@
 #include <cstdint>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace culvert {
 
@@ -18,5 +19,10 @@ Coord to_nm(double micrometres);
 std::string format_um(Coord nanometres);
 Coord snap_up(Coord value, Coord grid);
 Coord snap_down(Coord value, Coord grid);
+
+// TEXT
+std::string lower_case(std::string text);
+std::vector<std::string> words_of(const std::string& text);     // split at white space
+std::string read_text(const std::string& path, const std::string& what);  // "cannot read WHAT PATH" on failure
 
 }  // namespace culvert

@@ -12,26 +12,12 @@ namespace culvert {
 
 namespace {
 
-std::string lower(std::string text) {
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 std::string trim(const std::string& text) {
     const auto first = text.find_first_not_of(" \t\r\n");
     if (first == std::string::npos)
         return {};
     const auto last = text.find_last_not_of(" \t\r\n");
     return text.substr(first, last - first + 1);
-}
-
-std::vector<std::string> split(const std::string& text) {
-    std::istringstream stream(text);
-    std::vector<std::string> fields;
-    for (std::string field; stream >> field;)
-        fields.push_back(field);
-    return fields;
 }
 
 // Joins "w = 1u" and "w= 1u" into "w=1u" so every parameter is one field.
@@ -103,7 +89,7 @@ Netlist Reader::read(const std::string& text) {
         // A plain comment may sit between a statement and its continuation, but *.PININFO
         // belongs to the .SUBCKT before it, so that statement is finished first.
         const bool is_comment = line[0] == '*';
-        const bool is_pininfo = is_comment && lower(split(line)[0]) == "*.pininfo";
+        const bool is_pininfo = is_comment && lower_case(words_of(line)[0]) == "*.pininfo";
         if (is_comment && !is_pininfo)
             continue;
 
@@ -130,7 +116,7 @@ Netlist Reader::read(const std::string& text) {
 }
 
 void Reader::pin_info(const std::string& text, int line) {
-    const std::vector<std::string> fields = split(text);
+    const std::vector<std::string> fields = words_of(text);
     if (!open_)
         fail(line, "*.PININFO outside a subckt");
 
@@ -150,8 +136,8 @@ void Reader::pin_info(const std::string& text, int line) {
 }
 
 void Reader::statement(const Statement& statement) {
-    const std::vector<std::string> fields = split(close_equals(statement.text));
-    const std::string keyword = lower(fields[0]);
+    const std::vector<std::string> fields = words_of(close_equals(statement.text));
+    const std::string keyword = lower_case(fields[0]);
 
     // DOT STATEMENTS
     if (keyword == ".subckt") {
@@ -221,7 +207,7 @@ void Reader::device(const std::vector<std::string>& fields, int line) {
         const auto equals = fields[i].find('=');
         if (equals == std::string::npos)
             fail(line, "field \"" + fields[i] + "\" of " + device.name + " follows the parameters");
-        const std::string keyword = lower(fields[i].substr(0, equals));
+        const std::string keyword = lower_case(fields[i].substr(0, equals));
         const std::string text = fields[i].substr(equals + 1);
 
         if (keyword == "w") {
@@ -312,7 +298,7 @@ double parse_spice_number(const std::string& text) {
     if (status != std::errc() || stop != cursor)
         throw Error("cannot read number \"" + text + "\"");
 
-    const std::string suffix = lower(std::string(cursor, end));
+    const std::string suffix = lower_case(std::string(cursor, end));
     if (suffix.empty())
         return value;
     if (suffix == "meg")
@@ -333,11 +319,11 @@ double parse_spice_number(const std::string& text) {
 
 // DEVICES AND SUBCKTS
 bool Device::is_nmos() const {
-    return lower(model) == "sg13_lv_nmos";
+    return lower_case(model) == "sg13_lv_nmos";
 }
 
 bool Device::is_pmos() const {
-    return lower(model) == "sg13_lv_pmos";
+    return lower_case(model) == "sg13_lv_pmos";
 }
 
 const Device& Subckt::device(const std::string& device_name) const {
@@ -379,14 +365,7 @@ Netlist parse_cdl(const std::string& text, const std::string& source_name) {
 }
 
 Netlist read_cdl(const std::string& path) {
-    std::ifstream stream(path, std::ios::binary);
-    if (!stream)
-        throw Error("cannot read netlist " + path);
-    std::ostringstream text;
-    text << stream.rdbuf();
-    if (stream.bad())
-        throw Error("cannot read netlist " + path);
-    return parse_cdl(text.str(), path);
+    return parse_cdl(read_text(path, "netlist"), path);
 }
 
 }  // namespace culvert

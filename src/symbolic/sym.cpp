@@ -24,12 +24,7 @@ int parse_count(const std::string& word, const std::string& where) {
 }  // namespace
 
 SymCell read_sym(const std::string& path) {
-    std::ifstream in(path);
-    if (!in)
-        throw Error("cannot read the symbolic cell " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return parse_sym(text.str(), path);
+    return parse_sym(read_text(path, "the symbolic cell"), path);
 }
 
 SymCell parse_sym(const std::string& text, const std::string& source_name) {

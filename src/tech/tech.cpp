@@ -17,17 +17,6 @@ namespace {
 // own rule file carries placeholders ("LBE_h": "No value") for rules it does not define.
 constexpr double kGarbled = std::numeric_limits<double>::quiet_NaN();
 
-std::string read_text(const std::string& path, const std::string& what) {
-    std::ifstream stream(path, std::ios::binary);
-    if (!stream)
-        throw Error("cannot read " + what + " " + path);
-    std::ostringstream text;
-    text << stream.rdbuf();
-    if (stream.bad())
-        throw Error("cannot read " + what + " " + path);
-    return text.str();
-}
-
 // Text between <tag> and </tag> inside one block, or empty if absent.
 std::string element_text(const std::string& block, const std::string& tag) {
     const std::string open = "<" + tag + ">";

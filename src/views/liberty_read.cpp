@@ -419,13 +419,8 @@ double quantity(const std::string& text, const std::string& base, const std::str
     std::string unit = text.substr(at);
     while (!unit.empty() && unit.front() == ' ')
         unit.erase(0, 1);
-    auto lower = [](std::string word) {
-        for (char& c : word)
-            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-        return word;
-    };
-    unit = lower(unit);
-    const std::string wanted = lower(base);
+    unit = lower_case(unit);
+    const std::string wanted = lower_case(base);
     if (unit.size() < wanted.size() || unit.compare(unit.size() - wanted.size(), wanted.size(), wanted) != 0 ||
         factor <= 0)
         throw Error(where + "cannot read the unit \"" + text + "\"");
@@ -508,12 +503,7 @@ LibertyGroup parse_liberty(const std::string& text, const std::string& source_na
 }
 
 LibertyGroup read_liberty(const std::string& path) {
-    std::ifstream in(path, std::ios::binary);
-    if (!in)
-        throw Error("cannot read the Liberty file " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return parse_liberty(text.str(), path);
+    return parse_liberty(read_text(path, "the Liberty file"), path);
 }
 
 // LOOKUPS
