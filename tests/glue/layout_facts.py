@@ -167,6 +167,11 @@ def check_top_cell(layout, name):
         faults.append(f"top cells are {tops}, expected [{name!r}]")
     if abs(layout.dbu - 0.001) > 1e-9:
         faults.append(f"database unit is {layout.dbu} um, expected 0.001")
+
+    # The other checks read the top cell's own shapes, so a placed subcell would go unchecked.
+    for top in layout.top_cells():
+        if top.child_instances():
+            faults.append(f"top cell {top.name} places {top.child_instances()} subcells, expected a flat cell")
     return faults
 
 

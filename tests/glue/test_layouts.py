@@ -190,6 +190,19 @@ def test_wrong_top_cell_fails(tmp_path):
     assert facts.check_top_cell(write_cell(tmp_path, logic_shapes(), "other"), "fault")
 
 
+def test_placed_subcell_fails(tmp_path):
+    path = tmp_path / "nested.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("fault")
+    inner = layout.create_cell("inner")
+    inner.shapes(layout.layer(*ACTIV)).insert(db.Box(240, 480, 720, 1460))
+    top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+    layout.write(str(path))
+    faults = facts.check_top_cell(facts.read_layout(path), "fault")
+    assert any("flat cell" in fault for fault in faults)
+
+
 def test_shape_without_net_fails(tmp_path):
     shapes = logic_shapes() + [(GATPOLY, db.Box(415, 1800, 545, 2000), None)]
     faults = facts.check_nets(write_cell(tmp_path, shapes), NETS)
