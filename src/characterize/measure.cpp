@@ -40,20 +40,31 @@ int index_of(const std::string& word, const std::string& run, int number) {
     return static_cast<int>(value);
 }
 
+struct Row {
+    int line = 0;
+    std::vector<std::string> words;
+};
+
+// The lines whose first word is keyword, with their line numbers.
+std::vector<Row> rows_of(const std::string& text, const std::string& keyword) {
+    std::vector<Row> rows;
+    std::istringstream lines(text);
+    std::string line;
+    for (int number = 1; std::getline(lines, line); ++number) {
+        std::vector<std::string> words = words_of(line);
+        if (!words.empty() && words[0] == keyword)
+            rows.push_back({number, std::move(words)});
+    }
+    return rows;
+}
+
 }  // namespace
 
 std::vector<PointResult> parse_arc_output(const std::string& text, const std::vector<std::pair<int, int>>& expected,
                                           const std::string& run) {
     refuse_failures(text, run);
     std::map<std::pair<int, int>, PointResult> found;
-    std::istringstream lines(text);
-    std::string line;
-    int number = 0;
-    while (std::getline(lines, line)) {
-        ++number;
-        const std::vector<std::string> words = words_of(line);
-        if (words.empty() || words[0] != "point")
-            continue;
+    for (const auto& [number, words] : rows_of(text, "point")) {
         if (words.size() != 16)
             throw Error(run + ": line " + std::to_string(number) + " has " + std::to_string(words.size() - 1) +
                         " fields after \"point\", not 15");
@@ -90,14 +101,7 @@ std::vector<double> parse_leakage_output(const std::string& text, int count, con
     refuse_failures(text, run);
     std::vector<double> power(count, 0);
     std::vector<bool> seen(count, false);
-    std::istringstream lines(text);
-    std::string line;
-    int number = 0;
-    while (std::getline(lines, line)) {
-        ++number;
-        const std::vector<std::string> words = words_of(line);
-        if (words.empty() || words[0] != "state")
-            continue;
+    for (const auto& [number, words] : rows_of(text, "state")) {
         if (words.size() != 3)
             throw Error(run + ": line " + std::to_string(number) + " is not \"state K POWER\"");
         const int state = index_of(words[1], run, number);
