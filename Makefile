@@ -2,7 +2,8 @@
 CONFIG := signoff/culvert.toml
 CELLS := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' $(CONFIG) | tr -d '",')
 BUILD := build
-CULVERT := $(BUILD)/cmake/culvert
+CMAKE_DIR ?= $(BUILD)/cmake
+CULVERT := $(CMAKE_DIR)/culvert
 PYTHON_BASE ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
@@ -17,13 +18,14 @@ $(error no cells list in $(CONFIG))
 endif
 endif
 
-.PHONY: library tools cells extract liberty verilog datasheets views test unit glue signoff check side-states clean
+.PHONY: library tools cells extract liberty verilog figures datasheets views test unit glue signoff check side-states clean
 
 library: tools cells extract liberty verilog datasheets
 
+# A copy of the project builds in a CMAKE_DIR of its own, because CMake refuses a cache made for another source folder.
 tools:
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD)/cmake -j $(JOBS)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
 # CELLS
 cells: tools
@@ -41,8 +43,15 @@ liberty: extract
 verilog: liberty
 	$(CULVERT) verilog $(CONFIG) --out $(BUILD)
 
-datasheets: liberty
-	$(CULVERT) datasheet $(CONFIG) --out $(BUILD)
+# The datasheets show the figures of every specification row that holds a cell.
+FIGURE_BENCHES := highz drivers tap_leakage fill_1_leakage fill_4_leakage
+FIGURE_FILES := $(foreach bench,$(FIGURE_BENCHES),$(BUILD)/signoff/culvert.sim.$(bench)/spec/values.csv)
+
+figures: cells
+	$(foreach bench,$(FIGURE_BENCHES),signoff sim $(CONFIG) $(bench) &&) true
+
+datasheets: liberty figures
+	$(CULVERT) datasheet $(CONFIG) --out $(BUILD) $(addprefix --figures ,$(FIGURE_FILES))
 
 # The committed views are copied from build/ here only; CI never runs this target.
 views: library
@@ -54,7 +63,7 @@ views: library
 
 # TESTS
 unit: tools
-	cd $(BUILD)/cmake && ctest --output-on-failure -j $(JOBS)
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
 
 # The venv sees the klayout module of the base Python and adds pytest.
 $(PYTHON):
@@ -68,7 +77,8 @@ glue: library $(PYTHON)
 test: unit glue
 
 # SIGN-OFF
-signoff: library
+# The enable cut faults run their damage script in the venv.
+signoff: library $(PYTHON)
 	@echo "Open items of signoff/pending:"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run $(CONFIG)

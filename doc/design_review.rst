@@ -19,7 +19,7 @@ First review
      - serious
      - With 1.3 um NMOS and 1.9 um PMOS fingers only two poly-contact rows fit in the channel, and pads on adjacent rows of one column are 0.12 um apart (Gat.b 0.18), so split gates cannot be drawn.
      - Channel tracks 4, 5 and 6 for poly contacts, split gates only on tracks 4 and 6, tracks 1 and 11 kept for rail straps. The grid predicate refuses contacts on adjacent rows of a column. The bands moved once more with the second review (case 2 below).
-     - ``test_template`` recomputes the stack from the kit's rule file. ``signoff run`` drc passes on culvert_mux2_1, whose gate columns 5 and 7 are split. culvert_ebufn_4 comes in step 3.
+     - ``test_template`` recomputes the stack from the kit's rule file. ``signoff run`` drc passes on culvert_mux2_1, whose gate columns 5 and 7 are split, and on culvert_ebufn_4, whose enable columns 7 and 13 are split.
    * - R2
      - serious
      - A row that starts with a logic cell leaves P+ Activ 0.105 um from the row end, under NW.c and pSD.c, and the first tap can sit 30 um in.
@@ -39,7 +39,7 @@ First review
      - moderate
      - Side states where the output cannot move make the measure fail, so no Liberty is written.
      - Only side states where the output depends on the pin, and data arcs of three-state outputs with the driver on.
-     - ``test_function`` enumerates the side states of culvert_mux2_1 (A0 only with S low, A1 only with S high, S only where A0 and A1 differ, in two senses) and of a three-state buffer (data arcs with the driver on, enable and disable arcs from TE_B). ``make library`` characterises culvert_mux2_1 at both CI corners and ``signoff run`` arcs passes on it.
+     - ``test_function`` enumerates the side states of culvert_mux2_1 (A0 only with S low, A1 only with S high, S only where A0 and A1 differ, in two senses) and of a three-state buffer (data arcs with the driver on, enable and disable arcs from TE_B). ``make library`` characterises culvert_mux2_1 and culvert_ebufn_4 at both CI corners, the latter with its A arc run with TE_B low and its enable and disable arcs from TE_B, and ``signoff run`` arcs passes on both.
    * - R6
      - serious
      - The internal high level was read after the restorer had pulled N to VDD.
@@ -59,7 +59,7 @@ First review
      - serious
      - Neither LVS fault could fail LVS: the router's own grid check would stop the patched build, and CMake in a copied build folder compiles the original sources.
      - One predicate (``Grid::conflicts``) serves both the A* vertex filter and the finished-grid check (``Grid::check``).
-     - ``test_router`` counts node owners from the router's result without calling the predicate, and walks each net with its own neighbour rule. The fault entries come with step 3.
+     - ``test_router`` counts node owners from the router's result without calling the predicate, and walks each net with its own neighbour rule. ``signoff run`` faults catches ``router_shared_point`` in lvs (built in a fresh CMake folder), and ``ebufn_enable_cut`` in lvs and ``ebufn_enable_cut_highz`` in spec:ebufn4_highz. The damage script finds by their net property the six diffusion contacts of TE_L and TE_R and deletes them. In a copy, ``signoff extract`` of the damaged cell found TE_L and TE_R unmatched, and ``signoff sim`` of the highz bench gave 5950 nA at typ_1p20V_27C and 980 nA at slow_1p08V_m40C (125 C, state A = 0 with Z at VDD), against 8.57 and 1.86 nA for the intact cell.
    * - R10
      - serious
      - Characterising every side state of mux4_1 would take about 89 minutes of CI on 2 cores.
@@ -69,7 +69,7 @@ First review
      - serious
      - With stand-in cells, pSD reaching the VDD edge met the tap's ntap in the flipped row, NMOS Activ sat too close to the tap's ptap, full-width tap strips broke NW.e and pSD.c1 at row ends, and strip contacts merged into bars.
      - pSD from 2.40 to 4.86 in every cell, tap strips 0.24 um in from the sides, strip contacts at x = 0.16 + 0.48 k. The NMOS band start moved again with the second review.
-     - ``signoff run`` drc and abutment pass on all seven cells with real transistors, in ``make check`` at commit 44e277a, whose layouts are the current ones.
+     - ``signoff run`` drc and abutment pass on every cell with real transistors in ``make check``. The first seven cells passed at commit 44e277a, and culvert_buf_4 and culvert_ebufn_4 pass with them since they were added.
 
 Second review
 -------------
@@ -118,18 +118,18 @@ These are the findings of the second round of the plan's review. Each names the 
    * - R12
      - serious
      - With only the free-node predicate patched, the finished-grid check still stops the router fault's build, so it never reaches lvs.
-     - The planted router bug has a second hunk that stops the grid check's walk of the nets.
-     - Not built yet. The fault comes with step 3 and stands in ``signoff/pending`` as ``brief:fault:router_shared_point``.
+     - The planted router bug has a second hunk that stops the grid check's walk of the nets. Its first hunk calls a GatPoly node of another net free. With Metal1 nodes shared as well, a contact pad of one net is left alone on another net's wire, and the generator's M1.d area check stops culvert_ebufn_4, culvert_tiehi and culvert_tielo before lvs, so the bug is kept to poly.
+     - ``signoff run`` faults catches ``router_shared_point`` in lvs. A run of the patched build outside signoff (``make cells`` in a fresh CMake folder, then ``signoff run --only lvs`` in that copy) finished all nine cells. culvert_inv_2, culvert_buf_4, culvert_tap and both fills came out equal to the clean build. culvert_ebufn_4 shorts D_N to TE_B, culvert_tiehi shorts net1 to net3 and culvert_tielo shorts net1 to net2, where a contact lands on another net's poly. culvert_mux2_1 is cut but not shorted (A0 where it crosses S's poly, S where it crosses S_N's). All four fail lvs. On the patched source ``test_router`` (two nets on one poly node of culvert_mux2_1, and the pass-limit cases) and ``test_grid`` (the unjoined net and the stray piece) fail.
    * - R13
      - serious
      - A fault build that runs ``make cells`` stops on the copied CMake cache.
      - Fault builds use the copied binary or configure a fresh folder.
-     - ``mux2_pin_swap`` runs ``build/cmake/culvert cell culvert_mux2_1`` in signoff's copy and is caught by logic. The other three faults come with step 3.
+     - ``mux2_pin_swap`` runs ``build/cmake/culvert cell culvert_mux2_1`` in signoff's copy and is caught by logic. ``router_shared_point`` configures ``build/fault_cmake`` with ``make cells CMAKE_DIR=build/fault_cmake``, and the two enable cut entries run only the damage script in the copied venv. ``signoff run`` faults passes with all four entries.
    * - R14
      - serious
      - ORFS stops without a buffer in the Liberty.
      - culvert_buf_4 moves into release 1.
-     - Not built yet. ``brief:cell:culvert_buf_4`` in ``signoff/pending``, step 3.
+     - culvert_buf_4 is built, with Liberty at both CI corners, and passes every check of the other cells. The routed tiny block that needs it is step 4 (``culvert:routed``).
    * - R15
      - serious
      - Keeping the larger value of near states needs every state run in full, and writing the slowest state alone hides the mux's fast select path from hold analysis.
@@ -139,4 +139,4 @@ These are the findings of the second round of the plan's review. Each names the 
      - moderate
      - ``tapcell -distance 15`` gives a checkerboard, so a per-row tap test fails on any block wider than about 17 um.
      - The tap policy is stated per rail.
-     - Not built yet. The glue test on the routed tiny block comes with step 4.
+     - Not built yet. The glue test on the routed tiny block comes with step 4 (``culvert:routed``).

@@ -185,10 +185,18 @@ A cell is named ``culvert_FUNCTION_DRIVE``. Pin names follow the kit, so that a 
      - A, Y
      - Y = !A
      - NMOS 2 x 0.98, PMOS 2 x 1.82
+   * - culvert_buf_4
+     - A, X
+     - X = A
+     - input inverter 0.98 / 1.82, output inverter 3 x 0.98 / 3 x 1.82
    * - culvert_mux2_1
      - A0, A1, S, X
      - X = S ? A1 : A0
      - select inverter 0.50 / 0.80, two gated stacks of 0.74 / 1.30, output inverter 0.98 / 1.82
+   * - culvert_ebufn_4
+     - A, TE_B, Z
+     - Z = A while TE_B = 0, else high-Z
+     - data inverter 0.98 / 1.82, two enable inverters 0.50 / 0.80, two output stacks of 0.98 / 1.82 per device
    * - culvert_tiehi
      - L_HI
      - L_HI = 1
@@ -207,6 +215,10 @@ A cell is named ``culvert_FUNCTION_DRIVE``. Pin names follow the kit, so that a 
      - none
 
 culvert_mux2_1 is sized for this template, not copied from the kit. Its select devices sit next to X_N in both stacks, so gate columns 5 and 7 each carry S in one band and S_N in the other, split on tracks 4 and 6.
+
+culvert_buf_4 has the area of sg13g2_buf_4 (14.5 um2) and at least its drive, because its three output fingers are 2.94 um of NMOS and 5.46 um of PMOS against the kit's 2.96 and 4.48 um.
+
+culvert_ebufn_4 places, from left to right, the data inverter, the left enable inverter, a diffusion gap under the TE_B pin, the left stack, the Z column, the right stack and the right enable inverter. Each stack has its enable device at the rail end and its data device at Z, and the enable gate columns (7 and 13) are split, with TE_L or TE_R on the NMOS band (track 4) and TE_B on the PMOS band (track 6). The data gates are shared. A Z column in the middle of the cell runs from the NMOS band to the PMOS band on Metal1, so Metal1 cannot cross it, and poly crosses it only at the data columns on either side. Only one net besides D_N can cross that way, so TE_B crosses and each stack gets its own enable inverter. For the same reason a second Z column could not be joined to the first, so each band carries two data fingers and two enable fingers. This is why culvert_ebufn_4 misses its aim of half the resistance times area of sg13g2_ebufn_4 (``doc/studies/drivers.rst``).
 
 Each logic cell's function is written in ``cells/NAME/NAME.function`` (for example ``X = (!S & A0) | (S & A1)``, and for a three-state output a second line such as ``Z.three_state = TE_B``). The Liberty and Verilog functions are taken from that file, never from the schematic or the layout, so a wrong schematic cannot agree with its own views. The characteriser stops when an input or output of the schematic has no place in the function.
 
@@ -238,8 +250,18 @@ Characterisation
      - DC power of every source in each input state, with ``when``, and their mean as the cell's figure
    * - energy
      - supply charge times VDD over each half of the run, less leakage over that time and less C VDD squared of the load on the edge that charges it
+   * - enable delay and transition
+     - as a data arc, with the output starting at the other rail (set by ``.ic``) and the pin turning the driver on
+   * - disable delay
+     - the output held at VDD/2 by a source, from 50 % of the pin to the time the driver's current has fallen to a tenth of its value before the edge, taken at each slew and written for every load
+   * - disable transition
+     - the driver's current falling from nine tenths to one tenth of its value before the edge, written as a time like a slew
+   * - three-state output capacitance
+     - charge through a source that ramps the output from VSS to VDD and back with the driver off, in every off state, averaged over the states
 
 An arc is characterised only in the side states where the output depends on its pin. Data arcs of a three-state output run with the driver on. Each side state is first screened at the middle grid point and at the largest slew and load. States whose delays all lie within 5 % of each other's at both points form a group. Each group gets one full table, its rise tables from the member slowest on the rising output edge and its fall tables from the one slowest on the falling edge. A group is written with ``when`` unless it is the only arc of its pin. The S arcs of culvert_mux2_1 are split by sense, so timing analysis takes the path through the select inverter for setup and the direct one for hold.
+
+Enable and disable arcs are run in every side state in which the pin turns the driver on or off. The rise tables of an enable arc come from the states that leave the output at 1, and those of a disable arc from the states that held it at 0 (0 to Z), as Liberty reads them. Where several states give an edge, the one slowest at the middle grid point gives its tables. An enable arc has internal power from the supply charge of its edge. A disable arc has none, because its held output draws current from the source, not the supply. signoff simulates neither disable arcs nor the capacitance of a three-state output, so ``tests/glue/test_three_state_figures.py`` takes both, and the energy of an enable edge, another way on the extracted culvert_ebufn_4 and compares them with its datasheet.
 
 The fall energy of an inverting stage can be negative at the middle grid point, because the rising input returns charge to VDD through the PMOS gate capacitance. The rise and fall energies of a pin together are what the supplies give over a whole cycle.
 
@@ -259,6 +281,21 @@ culvert_tap, culvert_fill_1 and culvert_fill_4 are in the Liberty with their are
    * - tap_leakage, fill_1_leakage, fill_4_leakage
      - magnitude of the current between VDD and VSS of the cell alone, at 125 C on both CI corners
      - at most 1 pA
+
+Three-state off current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/ebufn4_highz.sp`` (bench ``highz``) holds culvert_ebufn_4 with TE_B high, once for each of A = 0 and 1 with Z held at VSS and at VDD, and prints ``z_off_na``, the largest magnitude of the current through Z. ``tests/glue/test_highz_current.py`` takes the same currents from the other ports' sources and compares them state by state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - ebufn4_highz (locked)
+     - z_off_na at 125 C on both CI corners
+     - at most 50 nA
 
 Corners
 -------

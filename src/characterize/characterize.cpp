@@ -35,11 +35,11 @@ struct CellPlan {
     std::vector<ArcStates> arcs;
 };
 
-enum class RunKind { Leakage, Screen, Full };
+enum class RunKind { Leakage, Screen, Full, Enable, Disable, OutputCapacitance };
 
 struct Run {
     RunKind kind = RunKind::Leakage;
-    std::size_t corner = 0, cell = 0, arc = 0;
+    std::size_t corner = 0, cell = 0, arc = 0;  // arc: the output's index for an output capacitance run
     int state = 0;
     std::vector<std::pair<int, int>> points;
 };
@@ -86,9 +86,6 @@ CellPlan plan_cell(const CharacterizeOptions& options, const std::string& name) 
         plan.function = read_function((folder / (name + ".function")).string(), name, schematic.ports);
         check_function_against_schematic(plan.function, schematic);
         plan.arcs = side_states(plan.function);
-        for (const ArcStates& arc : plan.arcs)
-            if (arc.kind != ArcKind::Combinational)
-                throw Error(name + ": the three-state arcs of " + arc.output + " are not characterised yet");
     } else if (fs::exists(folder / (name + ".function"))) {
         throw Error((folder / (name + ".function")).string() + ": a " + plan.kind + " cell has no function");
     } else {
@@ -98,6 +95,15 @@ CellPlan plan_cell(const CharacterizeOptions& options, const std::string& name) 
 }
 
 // DECKS
+// Every input state in which the output's driver is off.
+std::vector<std::map<std::string, bool>> off_states(const CellFunction& function, const std::string& output) {
+    std::vector<std::map<std::string, bool>> found;
+    for (const auto& state : input_states(function))
+        if (function.output(output).three_state.value(state))
+            found.push_back(state);
+    return found;
+}
+
 std::string state_text(const std::map<std::string, bool>& side) {
     std::string text;
     for (const auto& [pin, value] : side)
@@ -110,11 +116,17 @@ std::string run_label(const Run& run, const std::vector<CellPlan>& plans, const 
     std::string label = plan.name;
     if (run.kind == RunKind::Leakage) {
         label += " leakage";
+    } else if (run.kind == RunKind::OutputCapacitance) {
+        label += " " + plan.function.outputs[run.arc].pin + " capacitance";
     } else {
         const ArcStates& arc = plan.arcs[run.arc];
         label += " " + arc.pin + " to " + arc.output + " (" + state_text(arc.states[run.state].inputs) + ")";
         if (run.kind == RunKind::Screen)
             label += " screen";
+        else if (run.kind == RunKind::Enable)
+            label += " enable";
+        else if (run.kind == RunKind::Disable)
+            label += " disable";
     }
     return label + ", " + corners[run.corner].name;
 }
@@ -135,7 +147,33 @@ Job make_job(const Run& run, const std::vector<CellPlan>& plans, const std::vect
         return job;
     }
 
+    if (run.kind == RunKind::OutputCapacitance) {
+        const std::string& output = plan.function.outputs[run.arc].pin;
+        job.folder = (folder / (output + "_capacitance")).string();
+        job.deck = output_capacitance_deck_text(setup, output, off_states(plan.function, output));
+        return job;
+    }
+
     const ArcStates& arc = plan.arcs[run.arc];
+    if (run.kind == RunKind::Enable || run.kind == RunKind::Disable) {
+        const SideState& state = arc.states[run.state];
+        ThreeStateDeck deck;
+        deck.pin = arc.pin;
+        deck.output = arc.output;
+        deck.enable_rising = arc.kind == ArcKind::ThreeStateEnable ? arc.positive : !arc.positive;
+        deck.level = state.level;
+        deck.side = state.inputs;
+        deck.points = run.points;
+        deck.grid = plan.grid;
+        deck.title = job.label;
+        const bool enable = run.kind == RunKind::Enable;
+        job.folder = (folder / (arc.pin + "_" + arc.output + (enable ? "_enable" : "_disable") + "_state" +
+                                std::to_string(run.state)))
+                         .string();
+        job.deck = enable ? enable_deck_text(setup, deck) : disable_deck_text(setup, deck);
+        return job;
+    }
+
     ArcDeck deck;
     deck.pin = arc.pin;
     deck.output = arc.output;
@@ -149,6 +187,14 @@ Job make_job(const Run& run, const std::vector<CellPlan>& plans, const std::vect
                      .string();
     job.deck = arc_deck_text(setup, deck);
     return job;
+}
+
+// The slews of the grid at its first load, for runs whose figures do not depend on the load.
+std::vector<std::pair<int, int>> slew_column(const TableGrid& grid) {
+    std::vector<std::pair<int, int>> points;
+    for (int i = 0; i < static_cast<int>(grid.slews.size()); ++i)
+        points.emplace_back(i, 0);
+    return points;
 }
 
 std::vector<std::pair<int, int>> full_grid(const TableGrid& grid) {
@@ -183,6 +229,9 @@ struct Results {
     std::map<std::pair<std::size_t, std::size_t>, std::vector<double>> leakage;  // corner, cell; W per state
     std::map<FullKey, std::vector<PointResult>> screens;
     std::map<FullKey, std::vector<PointResult>> fulls;
+    std::map<FullKey, std::vector<EnableResult>> enables;
+    std::map<FullKey, std::vector<DisableResult>> disables;
+    std::map<FullKey, std::vector<std::pair<double, double>>> output_charges;  // corner, cell, output, 0
 };
 
 double leakage_of(const Results& results, const CellPlan& plan, std::size_t corner, std::size_t cell,
@@ -215,9 +264,115 @@ EdgeTables edge_tables(const std::vector<PointResult>& points, const CellPlan& p
     return tables;
 }
 
+// One enable or disable arc. An edge's tables come from the slowest of the states that give it,
+// taken at the centre of the grid. An enabled output rises where its level is 1. A disabled output
+// gives the rise tables where it was driven to 0 (0 to Z) and the fall tables where it was driven
+// to 1. Its figures do not depend on the load, so each slew's value fills its row.
+TimingArc three_state_arc(const Results& results, const CellPlan& plan, std::size_t corner, std::size_t cell,
+                          std::size_t arc, double vdd) {
+    const ArcStates& states = plan.arcs[arc];
+    const bool enable = states.kind == ArcKind::ThreeStateEnable;
+    const int centre = plan.grid.centre();
+    const std::size_t slews = plan.grid.slews.size(), loads = plan.grid.loads.size();
+    TimingArc timing;
+    timing.pin = states.pin;
+    timing.output = states.output;
+    timing.kind = states.kind;
+    timing.positive = states.positive;
+    timing.states = states.states;
+
+    for (bool rise : {true, false}) {
+        std::vector<double> delays;
+        std::vector<bool> qualifies;
+        for (int state = 0; state < static_cast<int>(states.states.size()); ++state) {
+            const FullKey key{corner, cell, arc, state};
+            double delay = 0;
+            if (enable) {
+                for (const EnableResult& point : results.enables.at(key))
+                    if (point.slew == centre && point.load == centre)
+                        delay = point.delay;
+            } else {
+                for (const DisableResult& point : results.disables.at(key))
+                    if (point.slew == centre)
+                        delay = point.delay;
+            }
+            delays.push_back(delay);
+            qualifies.push_back(states.states[state].level == (enable ? rise : !rise));
+        }
+        const int slowest = slowest_state(delays, qualifies);
+        if (slowest < 0)
+            continue;
+
+        const FullKey key{corner, cell, arc, slowest};
+        EdgeTables tables;
+        tables.delay.assign(slews, std::vector<double>(loads, 0));
+        if (enable) {
+            tables.transition = tables.delay;
+            tables.energy = tables.delay;
+            const SideState& state = states.states[slowest];
+            const double leakage = (leakage_of(results, plan, corner, cell, with_pin(state.inputs, states.pin, false)) +
+                                    leakage_of(results, plan, corner, cell, with_pin(state.inputs, states.pin, true))) /
+                                   2;
+            for (const EnableResult& point : results.enables.at(key)) {
+                const double load = plan.grid.loads.at(point.load) * 1e-12;
+                tables.delay[point.slew][point.load] = 1e9 * point.delay;
+                tables.transition[point.slew][point.load] = 1e9 * point.transition;
+                tables.energy[point.slew][point.load] =
+                    1e12 * internal_energy(point.supply, vdd, leakage, point.span, load, rise);
+            }
+        } else {
+            tables.transition = tables.delay;
+            for (const DisableResult& point : results.disables.at(key))
+                for (std::size_t j = 0; j < loads; ++j) {
+                    tables.delay[point.slew][j] = 1e9 * point.delay;
+                    tables.transition[point.slew][j] = 1e9 * point.transition;
+                }
+        }
+        (rise ? timing.rise : timing.fall) = tables;
+        (rise ? timing.has_rise : timing.has_fall) = true;
+    }
+    if (!timing.has_rise && !timing.has_fall)
+        throw Error(plan.name + ": the " + (enable ? "enable" : "disable") + " arc from " + states.pin + " to " +
+                    states.output + " has no state");
+    return timing;
+}
+
 }  // namespace
 
 // HELPERS
+int slowest_state(const std::vector<double>& delays, const std::vector<bool>& qualifies) {
+    if (delays.size() != qualifies.size())
+        throw Error("slowest_state: " + std::to_string(delays.size()) + " delays for " +
+                    std::to_string(qualifies.size()) + " states");
+    int slowest = -1;
+    for (int state = 0; state < static_cast<int>(delays.size()); ++state)
+        if (qualifies[state] && (slowest < 0 || delays[state] > delays[slowest]))
+            slowest = state;
+    return slowest;
+}
+
+// THREE-STATE RUNS
+void check_enable_levels(const EnableResult& point, bool level, double vdd, const std::string& label) {
+    const double start = level ? 0 : vdd, end = level ? vdd : 0;
+    if (std::fabs(point.level_start - start) > 0.01 * vdd || std::fabs(point.level_end - end) > 0.01 * vdd)
+        throw Error(label + ": at grid point (" + std::to_string(point.slew) + ", " + std::to_string(point.load) +
+                    ") the output goes from " + std::to_string(point.level_start) + " V to " +
+                    std::to_string(point.level_end) + " V, not from " + std::to_string(start) + " V to " +
+                    std::to_string(end) + " V");
+}
+
+void check_disable_currents(const DisableResult& point, bool level, const std::string& label) {
+    const bool sourcing = point.on_current > 0;
+    if (point.on_current == 0 || sourcing != level)
+        throw Error(label + ": at slew " + std::to_string(point.slew) + " the driver carries " +
+                    std::to_string(point.on_current) + " A into the held output, which is not the sense of a driven " +
+                    (level ? "1" : "0"));
+    if (std::fabs(point.off_current) > 0.1 * std::fabs(point.on_current))
+        throw Error(label + ": at slew " + std::to_string(point.slew) + " the driver still carries " +
+                    std::to_string(point.off_current) + " A at the end of the run, more than a tenth of " +
+                    std::to_string(point.on_current) + " A");
+}
+
 std::vector<std::string> netlist_ports(const std::string& path, const std::string& name) {
     std::ifstream in(path);
     if (!in)
@@ -293,8 +448,18 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
             const CellPlan& plan = plans[cell];
             const int centre = plan.grid.centre();
             const int last = static_cast<int>(plan.grid.slews.size()) - 1;
+            for (std::size_t output = 0; output < plan.function.outputs.size(); ++output)
+                if (!plan.function.outputs[output].three_state.empty())
+                    first.push_back({RunKind::OutputCapacitance, corner, cell, output, 0, {}});
             for (std::size_t arc = 0; arc < plan.arcs.size(); ++arc) {
                 const int count = static_cast<int>(plan.arcs[arc].states.size());
+                if (plan.arcs[arc].kind != ArcKind::Combinational) {
+                    const bool enable = plan.arcs[arc].kind == ArcKind::ThreeStateEnable;
+                    for (int state = 0; state < count; ++state)
+                        first.push_back({enable ? RunKind::Enable : RunKind::Disable, corner, cell, arc, state,
+                                         enable ? full_grid(plan.grid) : slew_column(plan.grid)});
+                    continue;
+                }
                 if (count == 1) {
                     first.push_back({RunKind::Full, corner, cell, arc, 0, full_grid(plan.grid)});
                     continue;
@@ -327,11 +492,32 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
                 results.leakage[{run.corner, run.cell}] = parse_leakage_output(logs[k], count, where);
                 continue;
             }
+            const FullKey key{run.corner, run.cell, run.arc, run.state};
+            if (run.kind == RunKind::OutputCapacitance) {
+                const CellPlan& plan = plans[run.cell];
+                const int count = static_cast<int>(off_states(plan.function, plan.function.outputs[run.arc].pin).size());
+                results.output_charges[key] = parse_charge_output(logs[k], count, where);
+                continue;
+            }
+            if (run.kind == RunKind::Enable || run.kind == RunKind::Disable) {
+                const bool level = plans[run.cell].arcs[run.arc].states[run.state].level;
+                if (run.kind == RunKind::Enable) {
+                    std::vector<EnableResult> points = parse_enable_output(logs[k], run.points, where);
+                    for (const EnableResult& point : points)
+                        check_enable_levels(point, level, corners[run.corner].vdd, where);
+                    results.enables[key] = std::move(points);
+                } else {
+                    std::vector<DisableResult> points = parse_disable_output(logs[k], run.points, where);
+                    for (const DisableResult& point : points)
+                        check_disable_currents(point, level, where);
+                    results.disables[key] = std::move(points);
+                }
+                continue;
+            }
             std::vector<PointResult> points = parse_arc_output(logs[k], run.points, where);
             const bool positive = plans[run.cell].arcs[run.arc].positive;
             for (const PointResult& point : points)
                 check_levels(point, positive, corners[run.corner].vdd, where);
-            const FullKey key{run.corner, run.cell, run.arc, run.state};
             (run.kind == RunKind::Screen ? results.screens : results.fulls)[key] = std::move(points);
         }
     };
@@ -344,6 +530,8 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
         for (std::size_t cell = 0; cell < plans.size(); ++cell)
             for (std::size_t arc = 0; arc < plans[cell].arcs.size(); ++arc) {
                 const ArcStates& states = plans[cell].arcs[arc];
+                if (states.kind != ArcKind::Combinational)
+                    continue;
                 if (states.states.size() == 1) {
                     groups[{corner, cell, arc}] = {StateGroup{{0}, 0, 0}};
                     continue;
@@ -405,14 +593,37 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
             }
 
             // ARCS
-            std::map<std::pair<std::string, std::string>, int> per_pin;
+            std::map<std::tuple<std::string, std::string, ArcKind>, int> per_pin;
             for (std::size_t arc = 0; arc < plan.arcs.size(); ++arc)
-                per_pin[{plan.arcs[arc].pin, plan.arcs[arc].output}] +=
-                    static_cast<int>(groups.at({corner, cell, arc}).size());
+                if (plan.arcs[arc].kind == ArcKind::Combinational)
+                    per_pin[{plan.arcs[arc].pin, plan.arcs[arc].output, ArcKind::Combinational}] +=
+                        static_cast<int>(groups.at({corner, cell, arc}).size());
 
-            std::map<std::string, std::vector<PinCapacitance>> capacitances;
+            std::map<std::string, std::vector<double>> rise_samples, fall_samples;  // pF, per pin
+            auto sample = [&](const std::string& pin, bool rising, double charge) {
+                (rising ? rise_samples : fall_samples)[pin].push_back(1e12 * (rising ? -charge : charge) / vdd);
+            };
+            const int centre = plan.grid.centre();
             for (std::size_t arc = 0; arc < plan.arcs.size(); ++arc) {
                 const ArcStates& states = plan.arcs[arc];
+                if (states.kind != ArcKind::Combinational) {
+                    model.arcs.push_back(three_state_arc(results, plan, corner, cell, arc, vdd));
+                    const bool enable_rising =
+                        states.kind == ArcKind::ThreeStateEnable ? states.positive : !states.positive;
+                    for (int state = 0; state < static_cast<int>(states.states.size()); ++state) {
+                        const FullKey key{corner, cell, arc, state};
+                        if (states.kind == ArcKind::ThreeStateEnable) {
+                            for (const EnableResult& point : results.enables.at(key))
+                                if (point.slew == centre && point.load == centre)
+                                    sample(states.pin, enable_rising, point.pin);
+                        } else {
+                            for (const DisableResult& point : results.disables.at(key))
+                                if (point.slew == centre)
+                                    sample(states.pin, !enable_rising, point.pin);
+                        }
+                    }
+                    continue;
+                }
                 for (const StateGroup& group : groups.at({corner, cell, arc})) {
                     TimingArc timing;
                     timing.pin = states.pin;
@@ -421,7 +632,7 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
                     timing.positive = states.positive;
                     for (int member : group.members)
                         timing.states.push_back(states.states[member]);
-                    if (per_pin.at({states.pin, states.output}) > 1)
+                    if (per_pin.at({states.pin, states.output, ArcKind::Combinational}) > 1)
                         timing.when = when_of(timing.states);
 
                     for (bool rise : {true, false}) {
@@ -438,31 +649,50 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
                 }
 
                 // Every full run of the pin gives its charge at the centre point.
-                const int centre = plan.grid.centre();
                 for (const auto& [key, points] : results.fulls) {
                     if (std::get<0>(key) != corner || std::get<1>(key) != cell || std::get<2>(key) != arc)
                         continue;
                     for (const PointResult& point : points)
-                        if (point.slew == centre && point.load == centre)
-                            capacitances[states.pin].push_back(
-                                {1e12 * -point.pin_first / vdd, 1e12 * point.pin_second / vdd});
+                        if (point.slew == centre && point.load == centre) {
+                            sample(states.pin, true, point.pin_first);
+                            sample(states.pin, false, point.pin_second);
+                        }
                 }
             }
+            auto mean_of = [](const std::vector<double>& values) {
+                double sum = 0;
+                for (double value : values)
+                    sum += value;
+                return sum / static_cast<double>(values.size());
+            };
             for (const std::string& input : plan.function.inputs) {
-                const auto found = capacitances.find(input);
-                if (found == capacitances.end() || found->second.empty())
+                if (rise_samples[input].empty() || fall_samples[input].empty())
                     throw Error(plan.name + ": input " + input + " has no run to measure its capacitance at " +
                                 corners[corner].name);
-                PinCapacitance mean;
-                for (const PinCapacitance& c : found->second) {
-                    mean.rise += c.rise / static_cast<double>(found->second.size());
-                    mean.fall += c.fall / static_cast<double>(found->second.size());
-                }
+                const PinCapacitance mean{mean_of(rise_samples[input]), mean_of(fall_samples[input])};
                 if (!(mean.rise > 0) || !(mean.fall > 0))
                     throw Error(plan.name + ": input " + input + " measures a capacitance of " +
                                 std::to_string(mean.rise) + " pF rising and " + std::to_string(mean.fall) +
                                 " pF falling at " + corners[corner].name);
                 model.capacitance[input] = mean;
+            }
+
+            // THREE-STATE OUTPUTS
+            for (std::size_t output = 0; output < plan.function.outputs.size(); ++output) {
+                const std::string& pin = plan.function.outputs[output].pin;
+                if (plan.function.outputs[output].three_state.empty())
+                    continue;
+                std::vector<double> rises, falls;
+                for (const auto& [rise_charge, fall_charge] : results.output_charges.at({corner, cell, output, 0})) {
+                    rises.push_back(1e12 * -rise_charge / vdd);
+                    falls.push_back(1e12 * fall_charge / vdd);
+                }
+                const PinCapacitance mean{mean_of(rises), mean_of(falls)};
+                if (!(mean.rise > 0) || !(mean.fall > 0))
+                    throw Error(plan.name + ": output " + pin + " measures a capacitance of " +
+                                std::to_string(mean.rise) + " pF rising and " + std::to_string(mean.fall) +
+                                " pF falling with its driver off at " + corners[corner].name);
+                model.capacitance[pin] = mean;
             }
             library.cells.push_back(model);
         }

@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "characterize/measure.hpp"
 #include "characterize/model.hpp"
 
 namespace culvert {
@@ -29,6 +30,16 @@ double lef_area(const std::string& path);
 
 // The drive in a cell's name (culvert_inv_2 gives 2); a name without one has drive 1.
 int drive_of(const std::string& cell);
+
+// The state with the largest delay among those that qualify; -1 where none does.
+int slowest_state(const std::vector<double>& delays, const std::vector<bool>& qualifies);
+
+// An enable run's output must start at the other rail and end at its level, within 1% of VDD.
+void check_enable_levels(const EnableResult& point, bool level, double vdd, const std::string& label);
+
+// A disable run's held output must first carry the driver's current in the sense of its level,
+// and at the end less than a tenth of it.
+void check_disable_currents(const DisableResult& point, bool level, const std::string& label);
 
 // The energy of one edge with the leakage and, where the cell charges it, the load taken out (J).
 double internal_energy(double supply_charge, double vdd, double leakage_power, double span, double load,

@@ -87,6 +87,51 @@ void read_file(const std::string& path, const std::string& root, SignoffConfig& 
         }
     }
 
+    // SPECIFICATION ROWS
+    if (const toml::node* specs = table.get("spec")) {
+        const toml::array* list = specs->as_array();
+        if (!list)
+            throw Error(place(path, *specs) + "spec must be an array of tables");
+        for (const toml::node& item : *list) {
+            const toml::table* entry = item.as_table();
+            if (!entry)
+                throw Error(place(path, item) + "spec must be an array of tables");
+            SpecRow row;
+            auto text = [&](const char* key, std::string& into, bool needed) {
+                const toml::node* node = entry->get(key);
+                if (!node) {
+                    if (needed)
+                        throw Error(place(path, item) + "a spec row without " + key);
+                    return;
+                }
+                if (!node->is_string())
+                    throw Error(place(path, *node) + "spec " + key + " must be a string");
+                into = node->as_string()->get();
+            };
+            text("name", row.name, true);
+            text("figure", row.figure, true);
+            text("cell", row.cell, false);
+            text("about", row.about, false);
+            text("unit", row.unit, false);
+            for (const char* key : {"min", "max"})
+                if (const toml::node* node = entry->get(key)) {
+                    if (!(node->is_floating_point() || node->is_integer()))
+                        throw Error(place(path, *node) + "spec " + row.name + " needs a number for " + key);
+                    (std::string(key) == "min" ? row.min : row.max) = node->value<double>().value();
+                    (std::string(key) == "min" ? row.has_min : row.has_max) = true;
+                }
+            if (const toml::node* node = entry->get("stretch")) {
+                if (!node->is_boolean())
+                    throw Error(place(path, *node) + "spec " + row.name + " has a stretch that is not true or false");
+                row.stretch = node->as_boolean()->get();
+            }
+            for (const SpecRow& other : config.specs)
+                if (other.name == row.name)
+                    throw Error(place(path, item) + "spec row " + row.name + " is defined twice");
+            config.specs.push_back(row);
+        }
+    }
+
     // CELLS
     if (const toml::table* library = table.get_as<toml::table>("library"))
         if (const toml::node* cells = library->get("cells")) {

@@ -45,6 +45,103 @@ void instance(std::ostringstream& deck, const DeckSetup& setup, const std::map<s
     deck << "\n";
 }
 
+// The grid points lie on the grid, and the arc's pins are ports.
+void check_arc(const DeckSetup& setup, const std::string& pin, const std::string& output,
+               const std::vector<std::pair<int, int>>& points, const TableGrid& grid) {
+    if (points.empty())
+        throw Error(setup.cell + ": an arc deck without grid points");
+    for (const auto& [slew, load] : points)
+        if (slew < 0 || load < 0 || slew >= static_cast<int>(grid.slews.size()) ||
+            load >= static_cast<int>(grid.loads.size()))
+            throw Error(setup.cell + ": grid point (" + std::to_string(slew) + ", " + std::to_string(load) +
+                        ") lies outside the grid");
+    if (std::find(setup.ports.begin(), setup.ports.end(), pin) == setup.ports.end() ||
+        std::find(setup.ports.begin(), setup.ports.end(), output) == setup.ports.end())
+        throw Error(setup.cell + ": the arc " + pin + " to " + output + " names a pin that is not a port");
+}
+
+// The related pin gets its waveform, and every other input its side level.
+std::map<std::string, std::string> arc_drives(const DeckSetup& setup, const std::string& pin,
+                                              const std::string& output, const std::map<std::string, bool>& side,
+                                              const std::string& waveform) {
+    std::map<std::string, std::string> drives;
+    for (const std::string& port : setup.ports) {
+        if (is_supply(port) || port == output)
+            continue;
+        if (port == pin) {
+            drives[port] = waveform;
+            continue;
+        }
+        const auto found = side.find(port);
+        if (found == side.end())
+            throw Error(setup.cell + ": the arc " + pin + " to " + output + " has no level for input " + port);
+        drives[port] = found->second ? number(setup.corner.vdd) : "0";
+    }
+    return drives;
+}
+
+// The loop over grid points, up to the transient of one point. Each point gets edges ramps of the
+// pin, each followed by the settle time, after t1.
+void loop_head(std::ostringstream& deck, const std::vector<std::pair<int, int>>& points, const TableGrid& grid,
+               int edges, const std::string& settle) {
+    deck << ".control\n"
+         << "set num_threads=1\n"
+         << "compose slew_index values";
+    for (const auto& point : points)
+        deck << " " << point.first;
+    deck << "\ncompose load_index values";
+    for (const auto& point : points)
+        deck << " " << point.second;
+    deck << "\ncompose slews values";
+    for (const auto& point : points)
+        deck << " " << number(grid.slews.at(point.first) * 1e-9);
+    deck << "\ncompose loads values";
+    for (const auto& point : points)
+        deck << " " << number(grid.loads.at(point.second) * 1e-12);
+    deck << "\nsetplot const\n"
+         << "let k = 0\n"
+         << "while k < " << points.size() << "\n"
+         << "  let slew = slews[k]\n"
+         << "  let load = loads[k]\n"
+         << "  let ramp = slew / 0.6\n"
+         << "  let settle = " << settle << "\n"
+         << "  let t1 = 100e-12\n"
+         << "  let t2 = t1 + ramp + settle\n"
+         << "  let tstop = " << (edges == 2 ? "t2 + ramp + settle" : "t2") << "\n"
+         << "  let step = (20e-12 + 1e3 * load) / 10\n"
+         << "  if ramp / 10 < step\n"
+         << "    let step = ramp / 10\n"
+         << "  end\n"
+         << "  if step > 10e-12\n"
+         << "    let step = 10e-12\n"
+         << "  end\n"
+         << "  if step < 1e-12\n"
+         << "    let step = 1e-12\n"
+         << "  end\n"
+         << "  let i = slew_index[k]\n"
+         << "  let j = load_index[k]\n"
+         << "  alterparam ramp = $&ramp\n"
+         << "  alterparam t2 = $&t2\n"
+         << "  alterparam load = $&load\n"
+         << "  reset\n"
+         << "  tran $&step $&tstop 0 $&step\n";
+}
+
+void loop_tail(std::ostringstream& deck) {
+    deck << "  destroy all\n"
+         << "  setplot const\n"
+         << "  let k = k + 1\n"
+         << "end\n"
+         << ".endc\n"
+         << ".end\n";
+}
+
+// The pin's waveform from one level to the other at t1.
+std::string step_waveform(bool rising, double vdd) {
+    const std::string from = rising ? "0" : number(vdd), to = rising ? number(vdd) : "0";
+    return "pwl(0 " + from + " {t1} " + from + " {t1+ramp} " + to + ")";
+}
+
 }  // namespace
 
 std::string mos_section(const std::string& process) {
@@ -70,30 +167,10 @@ std::string spiceinit_text(const std::string& pdk_root) {
 // each half, the length of each half, and the output level at t1, t2 and the end.
 std::string arc_deck_text(const DeckSetup& setup, const ArcDeck& arc) {
     const double vdd = setup.corner.vdd;
-    if (arc.points.empty())
-        throw Error(setup.cell + ": an arc deck without grid points");
-    for (const auto& [slew, load] : arc.points)
-        if (slew < 0 || load < 0 || slew >= static_cast<int>(arc.grid.slews.size()) ||
-            load >= static_cast<int>(arc.grid.loads.size()))
-            throw Error(setup.cell + ": grid point (" + std::to_string(slew) + ", " + std::to_string(load) +
-                        ") lies outside the grid");
-    if (std::find(setup.ports.begin(), setup.ports.end(), arc.pin) == setup.ports.end() ||
-        std::find(setup.ports.begin(), setup.ports.end(), arc.output) == setup.ports.end())
-        throw Error(setup.cell + ": the arc " + arc.pin + " to " + arc.output + " names a pin that is not a port");
-
-    std::map<std::string, std::string> drives;
-    for (const std::string& port : setup.ports) {
-        if (is_supply(port) || port == arc.output)
-            continue;
-        if (port == arc.pin) {
-            drives[port] = "pwl(0 0 {t1} 0 {t1+ramp} " + number(vdd) + " {t2} " + number(vdd) + " {t2+ramp} 0)";
-            continue;
-        }
-        const auto side = arc.side.find(port);
-        if (side == arc.side.end())
-            throw Error(setup.cell + ": the arc " + arc.pin + " to " + arc.output + " has no level for input " + port);
-        drives[port] = side->second ? number(vdd) : "0";
-    }
+    check_arc(setup, arc.pin, arc.output, arc.points, arc.grid);
+    const std::map<std::string, std::string> drives =
+        arc_drives(setup, arc.pin, arc.output, arc.side,
+                   "pwl(0 0 {t1} 0 {t1+ramp} " + number(vdd) + " {t2} " + number(vdd) + " {t2+ramp} 0)");
 
     std::ostringstream deck;
     header(deck, setup, arc.title);
@@ -110,48 +187,8 @@ std::string arc_deck_text(const DeckSetup& setup, const ArcDeck& arc) {
              << count << " targ " << out << " val=" << (rising ? high : low) << " " << edge << "=" << count << "\n";
     };
 
-    deck << ".control\n"
-         << "set num_threads=1\n"
-         << "compose slew_index values";
-    for (const auto& point : arc.points)
-        deck << " " << point.first;
-    deck << "\ncompose load_index values";
-    for (const auto& point : arc.points)
-        deck << " " << point.second;
-    deck << "\ncompose slews values";
-    for (const auto& point : arc.points)
-        deck << " " << number(arc.grid.slews.at(point.first) * 1e-9);
-    deck << "\ncompose loads values";
-    for (const auto& point : arc.points)
-        deck << " " << number(arc.grid.loads.at(point.second) * 1e-12);
-    deck << "\nsetplot const\n"
-         << "let k = 0\n"
-         << "while k < " << arc.points.size() << "\n"
-         << "  let slew = slews[k]\n"
-         << "  let load = loads[k]\n"
-         << "  let ramp = slew / 0.6\n"
-         << "  let settle = 1e-9 + 15e3 * load\n"
-         << "  let t1 = 100e-12\n"
-         << "  let t2 = t1 + ramp + settle\n"
-         << "  let tstop = t2 + ramp + settle\n"
-         << "  let step = (20e-12 + 1e3 * load) / 10\n"
-         << "  if ramp / 10 < step\n"
-         << "    let step = ramp / 10\n"
-         << "  end\n"
-         << "  if step > 10e-12\n"
-         << "    let step = 10e-12\n"
-         << "  end\n"
-         << "  if step < 1e-12\n"
-         << "    let step = 1e-12\n"
-         << "  end\n"
-         << "  let i = slew_index[k]\n"
-         << "  let j = load_index[k]\n"
-         << "  alterparam ramp = $&ramp\n"
-         << "  alterparam t2 = $&t2\n"
-         << "  alterparam load = $&load\n"
-         << "  reset\n"
-         << "  tran $&step $&tstop 0 $&step\n"
-         << "  meas tran delay_first trig " << in << " val=" << half << " rise=1 targ " << out << " val=" << half << " "
+    loop_head(deck, arc.points, arc.grid, 2, "1e-9 + 15e3 * load");
+    deck << "  meas tran delay_first trig " << in << " val=" << half << " rise=1 targ " << out << " val=" << half << " "
          << first << "=1\n"
          << "  meas tran delay_second trig " << in << " val=" << half << " fall=1 targ " << out << " val=" << half
          << " " << second << "=1\n";
@@ -169,12 +206,119 @@ std::string arc_deck_text(const DeckSetup& setup, const ArcDeck& arc) {
          << "  let span_second = tstop - t2\n"
          << "  echo \"point $&i $&j $&delay_first $&transition_first $&delay_second $&transition_second "
             "$&supply_first $&supply_second $&pin_first $&pin_second $&span_first $&span_second "
-            "$&level_start $&level_middle $&level_end\"\n"
-         << "  destroy all\n"
-         << "  setplot const\n"
-         << "  let k = k + 1\n"
-         << "end\n"
-         << ".endc\n"
+            "$&level_start $&level_middle $&level_end\"\n";
+    loop_tail(deck);
+    return deck.str();
+}
+
+// ENABLE DECK
+// The driver starts off with the output at the other rail, as .ic leaves it, and the pin turns it
+// on at t1. The echoed line per point holds the delay and transition of that edge, the charge from
+// VDD and through the pin source after t1, the length of that window, and the output level at t1
+// and at the end.
+std::string enable_deck_text(const DeckSetup& setup, const ThreeStateDeck& arc) {
+    const double vdd = setup.corner.vdd;
+    check_arc(setup, arc.pin, arc.output, arc.points, arc.grid);
+    const std::map<std::string, std::string> drives =
+        arc_drives(setup, arc.pin, arc.output, arc.side, step_waveform(arc.enable_rising, vdd));
+
+    std::ostringstream deck;
+    header(deck, setup, arc.title);
+    deck << ".param t1=100p ramp=100p t2=5n load=1f\n";
+    instance(deck, setup, drives, arc.output);
+    deck << ".ic v(" << net_name(arc.output) << ")=" << (arc.level ? "0" : number(vdd)) << "\n\n";
+
+    const std::string in = "v(" + net_name(arc.pin) + ")", out = "v(" + net_name(arc.output) + ")";
+    const char* pin_edge = arc.enable_rising ? "rise" : "fall";
+    const char* edge = arc.level ? "rise" : "fall";
+    const std::string from = number((arc.level ? 0.2 : 0.8) * vdd), to = number((arc.level ? 0.8 : 0.2) * vdd);
+    loop_head(deck, arc.points, arc.grid, 1, "1e-9 + 15e3 * load");
+    deck << "  meas tran delay trig " << in << " val=" << number(vdd / 2) << " " << pin_edge << "=1 targ " << out
+         << " val=" << number(vdd / 2) << " " << edge << "=1\n"
+         << "  meas tran transition trig " << out << " val=" << from << " " << edge << "=1 targ " << out
+         << " val=" << to << " " << edge << "=1\n"
+         << "  meas tran supply integ i(vvdd) from=$&t1 to=$&tstop\n"
+         << "  meas tran pin integ i(" << source_name(arc.pin) << ") from=$&t1 to=$&tstop\n"
+         << "  meas tran level_start find " << out << " at=$&t1\n"
+         << "  let last = tstop - step\n"
+         << "  meas tran level_end find " << out << " at=$&last\n"
+         << "  let span = tstop - t1\n"
+         << "  echo \"point $&i $&j $&delay $&transition $&supply $&pin $&span $&level_start $&level_end\"\n";
+    loop_tail(deck);
+    return deck.str();
+}
+
+// DISABLE DECK
+// The output is held at VDD/2 by a source, so the driver carries its full current until the pin
+// turns it off at t1. The delay ends where that current has fallen to a tenth of its value at t1,
+// and the transition is its fall from nine tenths to one tenth. The held output makes both figures
+// independent of the load, so only the points' slews matter. The echoed line per point holds the
+// delay, the transition, the current at t1 and at the end, and the charge through the pin source
+// after t1.
+std::string disable_deck_text(const DeckSetup& setup, const ThreeStateDeck& arc) {
+    const double vdd = setup.corner.vdd;
+    check_arc(setup, arc.pin, arc.output, arc.points, arc.grid);
+    const std::map<std::string, std::string> drives =
+        arc_drives(setup, arc.pin, arc.output, arc.side, step_waveform(!arc.enable_rising, vdd));
+
+    std::ostringstream deck;
+    header(deck, setup, arc.title);
+    deck << ".param t1=100p ramp=100p t2=5n load=1f\n";
+    instance(deck, setup, drives, "");
+    deck << "vhold " << net_name(arc.output) << " 0 " << number(vdd / 2) << "\n\n";
+
+    const char* pin_edge = arc.enable_rising ? "fall" : "rise";
+    loop_head(deck, arc.points, arc.grid, 1, "1e-9");
+    deck << "  meas tran on_current find i(vhold) at=$&t1\n"
+         << "  let target = 0.1 * on_current\n"
+         << "  meas tran delay trig v(" << net_name(arc.pin) << ") val=" << number(vdd / 2) << " " << pin_edge
+         << "=1 targ i(vhold) val=$&target cross=1\n"
+         << "  let start = 0.9 * on_current\n"
+         << "  meas tran transition trig i(vhold) val=$&start cross=1 targ i(vhold) val=$&target cross=1\n"
+         << "  let last = tstop - step\n"
+         << "  meas tran off_current find i(vhold) at=$&last\n"
+         << "  meas tran pin integ i(" << source_name(arc.pin) << ") from=$&t1 to=$&tstop\n"
+         << "  echo \"point $&i $&j $&delay $&transition $&on_current $&off_current $&pin\"\n";
+    loop_tail(deck);
+    return deck.str();
+}
+
+// OUTPUT CAPACITANCE DECK
+// The output is driven up and down by a source while the driver is off, once in each off state.
+// The echoed line per state holds the charge through that source on the rising and the falling ramp.
+std::string output_capacitance_deck_text(const DeckSetup& setup, const std::string& output,
+                                         const std::vector<std::map<std::string, bool>>& off_states) {
+    const double vdd = setup.corner.vdd;
+    if (off_states.empty())
+        throw Error(setup.cell + ": output " + output + " has no state in which its driver is off");
+    if (std::find(setup.ports.begin(), setup.ports.end(), output) == setup.ports.end())
+        throw Error(setup.cell + ": output " + output + " is not a port");
+    std::map<std::string, std::string> drives;
+    for (const auto& [pin, value] : off_states.front()) {
+        if (std::find(setup.ports.begin(), setup.ports.end(), pin) == setup.ports.end())
+            throw Error(setup.cell + ": an off state names " + pin + ", which is not a port");
+        drives[pin] = "0";
+    }
+    drives[output] = "pwl(0 0 1n 0 1.2n " + number(vdd) + " 5n " + number(vdd) + " 5.2n 0)";
+
+    std::ostringstream deck;
+    header(deck, setup, setup.cell + " " + output + " with the driver off, " + setup.corner.name);
+    instance(deck, setup, drives, "");
+    deck << ".control\n"
+         << "set num_threads=1\n";
+    for (std::size_t k = 0; k < off_states.size(); ++k) {
+        for (const auto& [pin, value] : off_states[k]) {
+            if (!drives.count(pin) || pin == output)
+                throw Error(setup.cell + ": the off states of " + output + " name different inputs");
+            deck << "alter " << source_name(pin) << " dc = " << (value ? number(vdd) : "0") << "\n";
+        }
+        deck << "tran 2p 9n 0 2p\n"
+             << "meas tran charge_rise integ i(" << source_name(output) << ") from=1n to=5n\n"
+             << "meas tran charge_fall integ i(" << source_name(output) << ") from=5n to=9n\n"
+             << "echo \"state " << k << " $&charge_rise $&charge_fall\"\n"
+             << "destroy all\n";
+    }
+    deck << ".endc\n"
          << ".end\n";
     return deck.str();
 }

@@ -31,8 +31,25 @@ struct ArcDeck {
     std::string title;  // for the deck's first line
 };
 
+// One three-state output in one side state. The related pin moves the driver from off to on
+// (enable) or from on to off (disable) once, and level is the output's level while driven.
+struct ThreeStateDeck {
+    std::string pin;
+    std::string output;
+    bool enable_rising = false;  // the pin's rising edge turns the driver on
+    bool level = true;
+    std::map<std::string, bool> side;
+    std::vector<std::pair<int, int>> points;
+    TableGrid grid;
+    std::string title;
+};
+
 // The ngspice deck and the .spiceinit that loads the kit's PSP models beside it.
 std::string arc_deck_text(const DeckSetup& setup, const ArcDeck& arc);
+std::string enable_deck_text(const DeckSetup& setup, const ThreeStateDeck& arc);
+std::string disable_deck_text(const DeckSetup& setup, const ThreeStateDeck& arc);
+std::string output_capacitance_deck_text(const DeckSetup& setup, const std::string& output,
+                                         const std::vector<std::map<std::string, bool>>& off_states);
 std::string leakage_deck_text(const DeckSetup& setup, const std::vector<std::map<std::string, bool>>& states);
 std::string spiceinit_text(const std::string& pdk_root);
 

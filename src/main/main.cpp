@@ -26,7 +26,7 @@ const char* kUsage =
     "       culvert stack [--rules FILE] [--layers FILE]\n"
     "       culvert characterize CONFIG [-j N] [--cells DIR] [--out DIR] [--only CELL]...\n"
     "       culvert verilog CONFIG [--cells DIR] [--out DIR]\n"
-    "       culvert datasheet CONFIG [--cells DIR] [--out DIR]\n";
+    "       culvert datasheet CONFIG [--cells DIR] [--out DIR] [--figures VALUES.csv]...\n";
 
 struct Options {
     std::string command;

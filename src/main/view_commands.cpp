@@ -1,5 +1,6 @@
 #include "main/commands.hpp"
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -23,17 +24,23 @@ struct ViewOptions {
     std::string config;
     std::string cells = "cells";
     std::string out = "build";
+    std::vector<std::string> figures;  // values.csv files of signoff sim, for datasheets
 };
 
 ViewOptions parse_view_options(const std::string& command, const std::vector<std::string>& words) {
-    const std::string usage = "usage: culvert " + command + " CONFIG [--cells DIR] [--out DIR]";
+    const bool datasheet = command == "datasheet";
+    const std::string usage = "usage: culvert " + command + " CONFIG [--cells DIR] [--out DIR]" +
+                              (datasheet ? " [--figures VALUES.csv]..." : "");
     ViewOptions options;
     for (std::size_t i = 0; i < words.size(); ++i) {
         const std::string& word = words[i];
-        if (word == "--cells" || word == "--out") {
+        if (word == "--cells" || word == "--out" || (datasheet && word == "--figures")) {
             if (i + 1 >= words.size())
                 throw Error(word + " needs a value\n" + usage);
-            (word == "--cells" ? options.cells : options.out) = words[++i];
+            if (word == "--figures")
+                options.figures.push_back(words[++i]);
+            else
+                (word == "--cells" ? options.cells : options.out) = words[++i];
         } else if (!word.empty() && word[0] == '-') {
             throw Error("unknown option " + word + "\n" + usage);
         } else if (options.config.empty()) {
@@ -104,6 +111,17 @@ void datasheet_command(const std::vector<std::string>& words) {
         }
         inputs.corners.push_back(entry);
     }
+
+    // SPECIFICATION FIGURES
+    inputs.specs = config.specs;
+    for (const std::string& file : options.figures)
+        for (const SpecValue& value : read_spec_values(file)) {
+            const bool known = std::any_of(config.specs.begin(), config.specs.end(),
+                                           [&](const SpecRow& row) { return row.name == value.row; });
+            if (!known)
+                throw Error(file + ": row " + value.row + " is not a spec row of " + options.config);
+            inputs.values.push_back(value);
+        }
 
     // PAGES
     for (const std::string& cell : config.cells) {

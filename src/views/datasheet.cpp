@@ -95,8 +95,10 @@ std::string arc_label(const LibertyArc& arc) {
 }
 
 // The tables of an arc: its timing group and the internal_power of the same related pin and condition.
+// A disable arc has no energy of its own, because the internal_power of its pin is the enable edge's.
 std::vector<const LibertyGroup*> arc_tables(const LibertyArc& arc, const LibertyGroup& pin) {
-    const LibertyGroup* power = internal_power(pin, arc.related_pin, arc.when);
+    const LibertyGroup* power =
+        arc.timing_type == "three_state_disable" ? nullptr : internal_power(pin, arc.related_pin, arc.when);
     std::vector<const LibertyGroup*> tables;
     for (const char* type : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
         tables.push_back(arc.group->find(type));
@@ -137,8 +139,9 @@ std::vector<std::string> arc_figures(const LibertyArc& arc, const LibertyGroup& 
             return kNone;
         return significant(slew_load_table(*tables[which], library).interpolate(point.slew, point.load) * scale);
     };
+    // A disable arc's delay ends where the driver lets go, so it has no drive resistance.
     auto drive = [&](std::size_t which) -> std::string {
-        if (!tables[which])
+        if (!tables[which] || arc.timing_type == "three_state_disable")
             return kNone;
         return significant(drive_resistance(slew_load_table(*tables[which], library), point.slew, units));
     };
@@ -168,7 +171,82 @@ std::string capacitance(const LibertyGroup& pin, const LibertyGroup& library) {
     return significant(pin.number("capacitance") * liberty_units(library).capacitance / 1e-15);
 }
 
+// An output's capacitance is given only where it is three-state, with its driver off.
+std::string output_capacitance(const LibertyGroup* pin, const LibertyGroup& library) {
+    if (!pin)
+        return "no pin";
+    if (!pin->has("three_state"))
+        return "n/a";
+    return capacitance(*pin, library) + " (off)";
+}
+
+std::string limit_text(const SpecRow& row) {
+    auto plain = [](double value) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%g", value);
+        return std::string(text);
+    };
+    std::string text;
+    if (row.has_min)
+        text = "at least " + plain(row.min);
+    if (row.has_max)
+        text += (text.empty() ? "at most " : ", at most ") + plain(row.max);
+    if (!row.unit.empty())
+        text += " " + row.unit;
+    if (row.stretch)
+        text += " (stretch)";
+    return text;
+}
+
 }  // namespace
+
+// SPECIFICATION VALUES
+std::vector<SpecValue> read_spec_values(const std::string& path) {
+    const std::string text = read_text(path, "the values file");
+    std::istringstream lines(text);
+    std::string line;
+    int number = 0;
+    std::vector<SpecValue> values;
+    while (std::getline(lines, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        const std::string where = path + ":" + std::to_string(number) + ": ";
+        if (number == 1) {
+            if (line != "row,where,value,unit,netlist")
+                throw Error(where + "the header is not \"row,where,value,unit,netlist\"");
+            continue;
+        }
+        if (line.empty())
+            continue;
+        std::vector<std::string> fields;
+        std::string field;
+        std::istringstream parts(line);
+        while (std::getline(parts, field, ','))
+            fields.push_back(field);
+        if (!line.empty() && line.back() == ',')
+            fields.push_back("");
+        if (fields.size() != 5)
+            throw Error(where + "has " + std::to_string(fields.size()) + " fields, not 5");
+        SpecValue value;
+        value.file = path;
+        value.row = fields[0];
+        value.where = fields[1];
+        value.unit = fields[3];
+        std::size_t used = 0;
+        try {
+            value.value = std::stod(fields[2], &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (value.row.empty() || used == 0 || used != fields[2].size() || !std::isfinite(value.value))
+            throw Error(where + "cannot read \"" + line + "\"");
+        values.push_back(value);
+    }
+    if (number == 0)
+        throw Error(path + " is empty");
+    return values;
+}
 
 // KIT FILES
 std::vector<KitLiberty> kit_liberty_files(const std::string& folder, const std::string& shown_folder) {
@@ -329,18 +407,23 @@ std::string datasheet_text(const DatasheetInputs& inputs) {
                 throw Error(cdl + ": port " + port + " has no direction in *.PININFO");
             const char kind = direction->second;
             std::vector<std::string> row{port, kind == 'I' ? "input" : kind == 'O' ? "output" : "inout"};
-            for (std::size_t i = 0; i < inputs.corners.size(); ++i)
-                row.push_back(kind == 'O' ? "n/a"
-                                          : capacitance(liberty_pin(*cells[i], port), *inputs.corners[i].library));
+            for (std::size_t i = 0; i < inputs.corners.size(); ++i) {
+                const LibertyGroup& pin = liberty_pin(*cells[i], port);
+                row.push_back(kind == 'O' ? output_capacitance(&pin, *inputs.corners[i].library)
+                                          : capacitance(pin, *inputs.corners[i].library));
+            }
             for (const CornerLiberty& corner : inputs.corners)
                 if (const LibertyGroup* kit = kit_cell_at(corner)) {
                     const LibertyGroup* pin = kit->find("pin", port);
-                    row.push_back(kind == 'O' ? "n/a" : pin ? capacitance(*pin, *corner.kit_library) : "no pin");
+                    row.push_back(kind == 'O'  ? output_capacitance(pin, *corner.kit_library)
+                                  : pin        ? capacitance(*pin, *corner.kit_library)
+                                               : "no pin");
                 }
             rows.push_back(row);
         }
         out << list_table(header, rows);
-        out << "VDD and VSS are the supply pins and are not listed.\n\n";
+        out << "VDD and VSS are the supply pins and are not listed. A three-state output's capacitance is "
+               "taken with its driver off.\n\n";
     }
 
     // LAYOUT
@@ -350,6 +433,33 @@ std::string datasheet_text(const DatasheetInputs& inputs) {
     if (kit_typical)
         out << " (" << kit_name << " covers " << significant(kit_typical->number("area")) << " µm²)";
     out << ". The picture is the SVG that culvert cell draws from the layout.\n\n";
+
+    // SPECIFICATION ROWS
+    std::vector<std::vector<std::string>> spec_rows;
+    std::vector<std::string> files;
+    for (const SpecRow& row : inputs.specs) {
+        if (row.cell != name)
+            continue;
+        bool found = false;
+        for (const SpecValue& value : inputs.values)
+            if (value.row == row.name) {
+                spec_rows.push_back({row.name, row.about.empty() ? row.figure : row.about, limit_text(row),
+                                     value.where,
+                                     significant(value.value) + (value.unit.empty() ? "" : " " + value.unit)});
+                if (std::find(files.begin(), files.end(), value.file) == files.end())
+                    files.push_back(value.file);
+                found = true;
+            }
+        if (!found)
+            throw Error(inputs.config_path + ": spec row " + row.name + " of " + name +
+                        " has no figure in the values files given with --figures");
+    }
+    if (!spec_rows.empty()) {
+        out << title("Specification", '-');
+        out << "These rows of " << inputs.config_path << " hold this cell. The figures come from signoff sim on "
+            << "the extracted netlist, read from " << joined(files) << ".\n\n";
+        out << list_table({"Row", "Figure", "Limit", "Where", "Value"}, spec_rows);
+    }
 
     // RESULTS
     out << title("Results", '-');

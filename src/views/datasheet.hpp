@@ -32,12 +32,26 @@ struct CornerLiberty {
     const LibertyGroup* kit_library = nullptr;
 };
 
+// One figure of a specification row as signoff sim wrote it, at one place ("typ_1p20V_27C temp=125").
+struct SpecValue {
+    std::string row;
+    std::string where;
+    double value = 0;
+    std::string unit;
+    std::string file;  // the values file it was read from
+};
+
+// The rows of a values.csv that signoff sim leaves in its spec folder.
+std::vector<SpecValue> read_spec_values(const std::string& path);
+
 struct DatasheetInputs {
     std::string cell;
     std::string cells_folder;
     std::string config_path;
     std::vector<CornerLiberty> corners;  // in the config's order
     std::vector<KitLiberty> kit_files;   // every Liberty the kit ships
+    std::vector<SpecRow> specs;          // every row of the configuration
+    std::vector<SpecValue> values;       // the figures of those rows that hold a cell
 };
 
 std::string datasheet_text(const DatasheetInputs& inputs);

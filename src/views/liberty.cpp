@@ -47,6 +47,14 @@ void table(std::ostringstream& out, const char* name, const char* group, const T
 
 const char* sense_text(const TimingArc& arc) { return arc.positive ? "positive_unate" : "negative_unate"; }
 
+const char* type_text(const TimingArc& arc) {
+    switch (arc.kind) {
+        case ArcKind::ThreeStateEnable: return "three_state_enable";
+        case ArcKind::ThreeStateDisable: return "three_state_disable";
+        default: return "combinational";
+    }
+}
+
 void cell_text(std::ostringstream& out, const CellModel& cell) {
     out << "  cell (" << cell.name << ") {\n"
         << "    area : " << number(cell.area) << ";\n"
@@ -84,8 +92,16 @@ void cell_text(std::ostringstream& out, const CellModel& cell) {
         out << "    pin (" << output.pin << ") {\n"
             << "      direction : output;\n"
             << "      function : \"" << output.function.liberty() << "\";\n";
-        if (!output.three_state.empty())
-            out << "      three_state : \"" << output.three_state.liberty() << "\";\n";
+        if (!output.three_state.empty()) {
+            const auto found = cell.capacitance.find(output.pin);
+            if (found == cell.capacitance.end())
+                throw Error(cell.name + ": three-state output " + output.pin + " has no capacitance");
+            const PinCapacitance& c = found->second;
+            out << "      three_state : \"" << output.three_state.liberty() << "\";\n"
+                << "      capacitance : " << number((c.rise + c.fall) / 2) << ";\n"
+                << "      rise_capacitance : " << number(c.rise) << ";\n"
+                << "      fall_capacitance : " << number(c.fall) << ";\n";
+        }
         bool timed = false;
         for (const TimingArc& arc : cell.arcs)
             timed = timed || arc.output == output.pin;
@@ -98,7 +114,7 @@ void cell_text(std::ostringstream& out, const CellModel& cell) {
             out << "      timing () {\n"
                 << "        related_pin : \"" << arc.pin << "\";\n"
                 << "        timing_sense : " << sense_text(arc) << ";\n"
-                << "        timing_type : combinational;\n";
+                << "        timing_type : " << type_text(arc) << ";\n";
             if (!arc.when.empty())
                 out << "        when : \"" << arc.when << "\";\n";
             if (arc.has_rise) {
@@ -112,7 +128,7 @@ void cell_text(std::ostringstream& out, const CellModel& cell) {
             out << "      }\n";
         }
         for (const TimingArc& arc : cell.arcs) {
-            if (arc.output != output.pin)
+            if (arc.output != output.pin || arc.kind == ArcKind::ThreeStateDisable)
                 continue;
             const std::string where = cell.name + " " + arc.pin + " to " + arc.output;
             out << "      internal_power () {\n"

@@ -46,3 +46,47 @@ BOOST_AUTO_TEST_CASE(ports_from_the_netlist) {
     BOOST_TEST(holds(error_of([] { netlist_ports(kSource + "/cells/culvert_inv_2/culvert_inv_2.cdl", "inv"); }),
                      "no subckt inv"));
 }
+
+// Only qualifying states count, and the larger delay wins in either order.
+BOOST_AUTO_TEST_CASE(slowest_state_in_both_orders) {
+    BOOST_TEST(slowest_state({1e-10, 2e-10}, {true, true}) == 1);
+    BOOST_TEST(slowest_state({2e-10, 1e-10}, {true, true}) == 0);
+    BOOST_TEST(slowest_state({1e-10, 2e-10, 3e-10}, {true, true, false}) == 1);
+    BOOST_TEST(slowest_state({1e-10}, {false}) == -1);
+    BOOST_TEST(slowest_state({}, {}) == -1);
+    BOOST_TEST(holds(error_of([] { slowest_state({1e-10}, {true, true}); }), "1 delays for 2 states"));
+}
+
+// 1% of 1.2 V is 12 mV: 11 mV off the rail passes, 13 mV fails, at either end.
+BOOST_AUTO_TEST_CASE(enable_levels_within_one_percent) {
+    EnableResult point;
+    point.level_start = 0.011;
+    point.level_end = 1.189;
+    check_enable_levels(point, true, 1.2, "run");
+    point.level_start = 0.013;
+    BOOST_TEST(holds(error_of([&] { check_enable_levels(point, true, 1.2, "run"); }), "not from 0.000000 V"));
+    point.level_start = 0.011;
+    point.level_end = 1.187;
+    BOOST_TEST(holds(error_of([&] { check_enable_levels(point, true, 1.2, "run"); }), "to 1.200000 V"));
+    point.level_start = 1.2;
+    point.level_end = 0;
+    check_enable_levels(point, false, 1.2, "run");
+    BOOST_TEST(holds(error_of([&] { check_enable_levels(point, true, 1.2, "run"); }), "run"));
+}
+
+// A driven 1 sources current into the held output, a driven 0 sinks it, and the end current must
+// stay under a tenth of the start.
+BOOST_AUTO_TEST_CASE(disable_currents_sense_and_release) {
+    DisableResult point;
+    point.on_current = 3e-4;
+    point.off_current = 2.9e-5;
+    check_disable_currents(point, true, "run");
+    BOOST_TEST(holds(error_of([&] { check_disable_currents(point, false, "run"); }), "not the sense of a driven 0"));
+    point.off_current = -3.1e-5;
+    BOOST_TEST(holds(error_of([&] { check_disable_currents(point, true, "run"); }), "still carries"));
+    point.on_current = -3e-4;
+    point.off_current = 1e-8;
+    check_disable_currents(point, false, "run");
+    point.on_current = 0;
+    BOOST_TEST(holds(error_of([&] { check_disable_currents(point, false, "run"); }), "not the sense"));
+}

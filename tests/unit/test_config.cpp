@@ -50,3 +50,25 @@ BOOST_AUTO_TEST_CASE(bad_configurations_fail) {
     BOOST_TEST(holds(error_of([] { read_case("corners.toml"); }), "list no cells"));
     BOOST_TEST(holds(error_of([] { read_case("absent.toml"); }), "absent.toml"));
 }
+
+BOOST_AUTO_TEST_CASE(spec_rows_are_read) {
+    const SignoffConfig config = read_case("top.toml");
+    BOOST_REQUIRE_EQUAL(config.specs.size(), 2u);
+    const SpecRow& current = config.specs[0];
+    BOOST_TEST(current.name == "off_current");
+    BOOST_TEST(current.cell == "culvert_inv_2");
+    BOOST_TEST(current.figure == "probe.current_na");
+    BOOST_TEST(current.has_max);
+    BOOST_TEST(!current.has_min);
+    BOOST_TEST(current.max == 50);
+    BOOST_TEST(current.unit == "nA");
+    BOOST_TEST(!current.stretch);
+    BOOST_TEST(config.specs[1].cell.empty());
+    BOOST_TEST(config.specs[1].min == 0.5);
+    BOOST_TEST(config.specs[1].stretch);
+}
+
+BOOST_AUTO_TEST_CASE(broken_spec_rows_fail) {
+    BOOST_TEST(holds(error_of([] { read_case("spec_without_figure.toml"); }), "a spec row without figure"));
+    BOOST_TEST(holds(error_of([] { read_case("spec_text_limit.toml"); }), "needs a number for max"));
+}

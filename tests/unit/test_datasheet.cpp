@@ -168,3 +168,59 @@ BOOST_AUTO_TEST_CASE(missing_cell_stops) {
     pages.inputs.corners[1].library = &bare;
     BOOST_TEST(holds(error_of([&] { pages.page("culvert_inv_2"); }), "bare.lib: no cell culvert_inv_2"));
 }
+
+// SPECIFICATION FIGURES
+BOOST_AUTO_TEST_CASE(values_file_reads) {
+    const std::vector<SpecValue> values = read_spec_values(source_path("tests/cases/datasheet/values_good.csv"));
+    BOOST_REQUIRE_EQUAL(values.size(), 2u);
+    BOOST_TEST(values[0].row == "ebufn4_highz");
+    BOOST_TEST(values[0].where == "typ_1p20V_27C temp=125");
+    BOOST_TEST(values[0].value == 8.5748813051);
+    BOOST_TEST(values[1].unit == "nA");
+}
+
+BOOST_AUTO_TEST_CASE(broken_values_files_fail) {
+    const std::string cases = source_path("tests/cases/datasheet/");
+    BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_old_header.csv"); }), ":1: the header is not"));
+    BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_garbled.csv"); }), ":2: cannot read"));
+    BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_short.csv"); }), ":2: has 4 fields, not 5"));
+    BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_empty.csv"); }), "is empty"));
+    BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_missing.csv"); }), "values_missing.csv"));
+}
+
+// The driver's page: Z's capacitance with the driver off beside the kit's, a disable arc without
+// drive or energy, and the off current of its specification row.
+BOOST_AUTO_TEST_CASE(three_state_page) {
+    Pages pages;
+    SpecRow row;
+    row.name = "ebufn4_highz";
+    row.cell = "culvert_ebufn_4";
+    row.figure = "highz.z_off_na";
+    row.about = "current through Z with TE_B high";
+    row.unit = "nA";
+    row.has_max = true;
+    row.max = 50;
+    pages.inputs.specs = {row};
+    pages.inputs.values = read_spec_values(source_path("tests/cases/datasheet/values_good.csv"));
+    const std::string text = pages.page("culvert_ebufn_4");
+
+    // 0.00744 pF here, 0.0116701 pF in the kit
+    BOOST_TEST(holds(text, "   * - Z\n     - output\n     - 7.44 (off)\n     - 7.44 (off)\n     - 11.7 (off)\n"), text);
+
+    // 0.05 + 0.2 slew + 1.8 load + 0.1 slew load at (0.3294 ns, 0.2592 pF) is 0.591 ns
+    BOOST_TEST(holds(text, "   * - A to Z\n     - culvert_ebufn_4\n     - 0.591\n"), text);
+
+    // 0.03 + 0.1 slew is 0.0629 ns, with no drive and no energy
+    BOOST_TEST(holds(text, "   * - TE_B to Z (three_state_disable)\n     - culvert_ebufn_4\n     - 0.0629\n     - 0.0535\n"
+                           "     - 0.0595\n     - 0.0506\n     - none\n     - none\n     - none\n     - none\n"),
+               text);
+    BOOST_TEST(holds(text, "Specification\n-------------\n"));
+    BOOST_TEST(holds(text, "read from " + source_path("tests/cases/datasheet/values_good.csv") + ".\n"), text);
+    BOOST_TEST(holds(text, "   * - ebufn4_highz\n     - current through Z with TE_B high\n     - at most 50 nA\n"
+                           "     - typ_1p20V_27C temp=125\n     - 8.57 nA\n"),
+               text);
+    BOOST_TEST(holds(text, "     - slow_1p08V_m40C temp=125\n     - 1.86 nA\n"), text);
+
+    pages.inputs.values.clear();
+    BOOST_TEST(holds(error_of([&] { pages.page("culvert_ebufn_4"); }), "spec row ebufn4_highz of culvert_ebufn_4 has no figure"));
+}

@@ -108,3 +108,83 @@ BOOST_AUTO_TEST_CASE(spiceinit_loads_the_kit_models) {
     BOOST_TEST(holds(text, "osdi '/kit/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'\n"));
     BOOST_TEST(holds(text, "psp103_nqs.osdi"));
 }
+
+namespace {
+
+DeckSetup driver_setup() {
+    DeckSetup setup;
+    setup.pdk_root = "/kit";
+    setup.netlist = "/project/build/extracted/culvert_ebufn_4.spice";
+    setup.cell = "culvert_ebufn_4";
+    setup.ports = {"A", "TE_B", "Z", "VDD", "VSS"};
+    setup.corner = {"typical", "tt", 1.2, 27};
+    return setup;
+}
+
+ThreeStateDeck te_b_arc(bool level) {
+    ThreeStateDeck arc;
+    arc.pin = "TE_B";
+    arc.output = "Z";
+    arc.enable_rising = false;
+    arc.level = level;
+    arc.side = {{"A", level}};
+    arc.points = {{3, 3}};
+    arc.grid = TableGrid::for_drive(4);
+    arc.title = "culvert_ebufn_4 TE_B to Z";
+    return arc;
+}
+
+}  // namespace
+
+// TE_B falls to turn the driver on, and Z starts at the other rail from its level.
+BOOST_AUTO_TEST_CASE(enable_deck_starts_at_the_other_rail) {
+    const std::string high = enable_deck_text(driver_setup(), te_b_arc(true));
+    BOOST_TEST(holds(high, "vin_te_b te_b 0 pwl(0 1.2 {t1} 1.2 {t1+ramp} 0)\n"));
+    BOOST_TEST(holds(high, "vin_a a 0 1.2\n"));
+    BOOST_TEST(holds(high, "cload z 0 {load}\n"));
+    BOOST_TEST(holds(high, ".ic v(z)=0\n"));
+    BOOST_TEST(holds(high, "meas tran delay trig v(te_b) val=0.6 fall=1 targ v(z) val=0.6 rise=1\n"));
+    BOOST_TEST(holds(high, "meas tran transition trig v(z) val=0.24 rise=1 targ v(z) val=0.96 rise=1\n"));
+    BOOST_TEST(holds(high, "let tstop = t2\n"));
+
+    const std::string low = enable_deck_text(driver_setup(), te_b_arc(false));
+    BOOST_TEST(holds(low, ".ic v(z)=1.2\n"));
+    BOOST_TEST(holds(low, "targ v(z) val=0.6 fall=1\n"));
+    BOOST_TEST(holds(low, "meas tran transition trig v(z) val=0.96 fall=1 targ v(z) val=0.24 fall=1\n"));
+}
+
+// TE_B rises to turn the driver off, with Z held at mid-rail and no load.
+BOOST_AUTO_TEST_CASE(disable_deck_holds_the_output) {
+    const std::string deck = disable_deck_text(driver_setup(), te_b_arc(true));
+    BOOST_TEST(holds(deck, "vin_te_b te_b 0 pwl(0 0 {t1} 0 {t1+ramp} 1.2)\n"));
+    BOOST_TEST(holds(deck, "vhold z 0 0.6\n"));
+    BOOST_TEST(!holds(deck, "cload"));
+    BOOST_TEST(holds(deck, "let target = 0.1 * on_current\n"));
+    BOOST_TEST(holds(deck, "meas tran delay trig v(te_b) val=0.6 rise=1 targ i(vhold) val=$&target cross=1\n"));
+    BOOST_TEST(holds(deck, "echo \"point $&i $&j $&delay $&transition $&on_current $&off_current $&pin\"\n"));
+
+    ThreeStateDeck active_high = te_b_arc(true);
+    active_high.enable_rising = true;
+    BOOST_TEST(holds(disable_deck_text(driver_setup(), active_high), "trig v(te_b) val=0.6 fall=1"));
+}
+
+BOOST_AUTO_TEST_CASE(output_capacitance_deck_runs_every_off_state) {
+    const std::string deck =
+        output_capacitance_deck_text(driver_setup(), "Z", {{{"A", false}, {"TE_B", true}}, {{"A", true}, {"TE_B", true}}});
+    BOOST_TEST(holds(deck, "vin_z z 0 pwl(0 0 1n 0 1.2n 1.2 5n 1.2 5.2n 0)\n"));
+    BOOST_TEST(holds(deck, "alter vin_a dc = 0\nalter vin_te_b dc = 1.2\ntran"));
+    BOOST_TEST(holds(deck, "alter vin_a dc = 1.2\nalter vin_te_b dc = 1.2\ntran"));
+    BOOST_TEST(holds(deck, "echo \"state 1 $&charge_rise $&charge_fall\"\n"));
+    BOOST_TEST(holds(error_of([] { output_capacitance_deck_text(driver_setup(), "Z", {}); }), "no state"));
+    BOOST_TEST(holds(error_of([] { output_capacitance_deck_text(driver_setup(), "Y", {{{"A", false}}}); }),
+                     "not a port"));
+}
+
+BOOST_AUTO_TEST_CASE(bad_three_state_decks_fail) {
+    ThreeStateDeck missing = te_b_arc(true);
+    missing.side.clear();
+    BOOST_TEST(holds(error_of([&] { enable_deck_text(driver_setup(), missing); }), "no level for input A"));
+    ThreeStateDeck outside = te_b_arc(true);
+    outside.points = {{7, 0}};
+    BOOST_TEST(holds(error_of([&] { disable_deck_text(driver_setup(), outside); }), "lies outside the grid"));
+}

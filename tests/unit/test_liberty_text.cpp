@@ -131,3 +131,64 @@ BOOST_AUTO_TEST_CASE(broken_models_fail) {
     no_leakage.leakage.clear();
     BOOST_TEST(holds(error_of([&] { liberty_text(library_of({no_leakage}), "x"); }), "no leakage states"));
 }
+
+namespace {
+
+// A three-state buffer whose enable and disable tables are told apart by their scale.
+CellModel driver() {
+    CellModel cell;
+    cell.name = "probe_ebufn_4";
+    cell.kind = "logic";
+    cell.area = 31.45;
+    cell.drive = 4;
+    cell.grid = TableGrid::for_drive(4);
+    cell.function = parse_function("Z = A\nZ.three_state = TE_B\n", "probe.function", "probe_ebufn_4",
+                                   {"A", "TE_B", "Z", "VDD", "VSS"});
+    cell.capacitance["A"] = {0.004, 0.004};
+    cell.capacitance["TE_B"] = {0.009, 0.009};
+    cell.capacitance["Z"] = {0.007, 0.008};
+    cell.leakage = {{{{"A", false}, {"TE_B", false}}, "!A&!TE_B", 400}};
+
+    TimingArc enable;
+    enable.pin = "TE_B";
+    enable.output = "Z";
+    enable.kind = ArcKind::ThreeStateEnable;
+    enable.positive = false;
+    enable.has_rise = enable.has_fall = true;
+    enable.rise = {ramp_table(cell.grid, 5), ramp_table(cell.grid, 6), ramp_table(cell.grid, 0.05)};
+    enable.fall = {ramp_table(cell.grid, 7), ramp_table(cell.grid, 8), ramp_table(cell.grid, 0.07)};
+    TimingArc disable = enable;
+    disable.kind = ArcKind::ThreeStateDisable;
+    disable.positive = true;
+    disable.rise = {ramp_table(cell.grid, 9), ramp_table(cell.grid, 10), {}};
+    disable.fall = {ramp_table(cell.grid, 11), ramp_table(cell.grid, 12), {}};
+    cell.arcs = {enable, disable};
+    return cell;
+}
+
+}  // namespace
+
+// Z's capacitance is the mean of 7 and 8 fF. The disable arc has no energy, so only the enable arc
+// gets an internal_power group.
+BOOST_AUTO_TEST_CASE(three_state_output) {
+    const std::string text = liberty_text(library_of({driver()}), "the probe");
+    BOOST_TEST(holds(text, "      three_state : \"TE_B\";\n      capacitance : 0.0075;\n      rise_capacitance : 0.007;\n"
+                           "      fall_capacitance : 0.008;\n"));
+    BOOST_TEST(holds(text, "        timing_sense : negative_unate;\n        timing_type : three_state_enable;\n"));
+    BOOST_TEST(holds(text, "        timing_sense : positive_unate;\n        timing_type : three_state_disable;\n"));
+    BOOST_TEST(text.find("three_state_enable") < text.find("three_state_disable"));
+
+    // row 0 of the disable arc's cell_rise is 9 * load
+    const auto disable = text.find("three_state_disable");
+    BOOST_TEST(text.find("\"0.009, 0.8424, 1.404, 2.3328, 3.888, 6.48, 10.8\"", disable) != std::string::npos);
+    BOOST_TEST(text.find("internal_power", disable) != std::string::npos);
+    const auto power = text.find("internal_power");
+    BOOST_TEST(text.find("related_pin : \"TE_B\"", power) != std::string::npos);
+    BOOST_TEST(text.find("internal_power", power + 1) == std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(three_state_output_without_capacitance_fails) {
+    CellModel cell = driver();
+    cell.capacitance.erase("Z");
+    BOOST_TEST(holds(error_of([&] { liberty_text(library_of({cell}), "x"); }), "three-state output Z has no capacitance"));
+}

@@ -78,6 +78,49 @@ BOOST_AUTO_TEST_CASE(leakage_states) {
     BOOST_TEST(holds(error_of([] { parse_leakage_output(text_of("leakage_good.out"), 3, "leak"); }),
                      "no result for state 2"));
     BOOST_TEST(holds(error_of([] { parse_leakage_output("state 0 abc\n", 1, "leak"); }), "abc"));
-    BOOST_TEST(holds(error_of([] { parse_leakage_output("state 0\n", 1, "leak"); }), "not \"state K POWER\""));
+    BOOST_TEST(holds(error_of([] { parse_leakage_output("state 0\n", 1, "leak"); }), "has 1 fields after \"state\", not 2"));
     BOOST_TEST(holds(error_of([] { parse_leakage_output("state 5 1e-12\n", 1, "leak"); }), "was not run"));
+}
+
+BOOST_AUTO_TEST_CASE(enable_points) {
+    const std::string text = "point 3 3 1.5e-10 2e-10 -3e-14 1e-15 2.1e-09 0.0001 1.2\n";
+    const std::vector<EnableResult> points = parse_enable_output(text, {{3, 3}}, "enable");
+    BOOST_TEST(points[0].delay == 1.5e-10);
+    BOOST_TEST(points[0].transition == 2e-10);
+    BOOST_TEST(points[0].supply == -3e-14);
+    BOOST_TEST(points[0].pin == 1e-15);
+    BOOST_TEST(points[0].span == 2.1e-09);
+    BOOST_TEST(points[0].level_start == 0.0001);
+    BOOST_TEST(points[0].level_end == 1.2);
+    BOOST_TEST(holds(error_of([] { parse_enable_output("point 3 3 1.5e-10 2e-10\n", {{3, 3}}, "enable"); }),
+                     "not 9"));
+    BOOST_TEST(holds(error_of([] { parse_enable_output("point 3 3 1.5e-10 2e-10 x 1 2 3 4\n", {{3, 3}}, "enable"); }),
+                     "\"x\" where a number belongs"));
+    BOOST_TEST(holds(error_of([] { parse_enable_output("", {{3, 3}}, "enable"); }), "no result for grid point (3, 3)"));
+}
+
+BOOST_AUTO_TEST_CASE(disable_points) {
+    const std::string text = "point 0 0 3.7e-11 2e-11 -0.00038 1.6e-08 4e-15\npoint 6 0 2.4e-10 2.8e-10 -0.00038 1e-08 5e-15\n";
+    const std::vector<DisableResult> points = parse_disable_output(text, {{6, 0}, {0, 0}}, "disable");
+    BOOST_TEST(points[0].slew == 6);
+    BOOST_TEST(points[0].delay == 2.4e-10);
+    BOOST_TEST(points[1].transition == 2e-11);
+    BOOST_TEST(points[1].on_current == -0.00038);
+    BOOST_TEST(points[1].off_current == 1.6e-08);
+    BOOST_TEST(points[1].pin == 4e-15);
+    BOOST_TEST(holds(error_of([&] { parse_disable_output(text, {{0, 0}}, "disable"); }), "was not run"));
+    BOOST_TEST(holds(error_of([] {
+                         parse_disable_output("Error: measure delay failed!\npoint 0 0 1 2 3 4 5\n", {{0, 0}}, "d");
+                     }),
+                     "ngspice reports"));
+}
+
+BOOST_AUTO_TEST_CASE(charge_states) {
+    const auto charges = parse_charge_output("state 1 -8e-15 9e-15\nstate 0 -7e-15 7.5e-15\n", 2, "cap");
+    BOOST_TEST(charges[0].first == -7e-15);
+    BOOST_TEST(charges[1].second == 9e-15);
+    BOOST_TEST(holds(error_of([] { parse_charge_output("state 0 -7e-15\n", 1, "cap"); }), "not 3"));
+    BOOST_TEST(holds(error_of([] { parse_charge_output("state 0 -7e-15 7.5e-15\n", 2, "cap"); }),
+                     "no result for state 1"));
+    BOOST_TEST(holds(error_of([] { parse_charge_output("state 0 nan 1\n", 1, "cap"); }), "cap"));
 }

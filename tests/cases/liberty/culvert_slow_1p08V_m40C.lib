@@ -546,4 +546,276 @@ library (culvert_slow_1p08V_m40C) {
     area : 9.6768;
     cell_leakage_power : 0;
   }
+  cell (culvert_ebufn_4) {
+    area : 31.4496;
+    cell_leakage_power : 541.05;
+    leakage_power () {
+      when : "!A&!TE_B";
+      value : 736.5;
+    }
+    leakage_power () {
+      when : "!A&TE_B";
+      value : 330;
+    }
+    leakage_power () {
+      when : "A&!TE_B";
+      value : 643.05;
+    }
+    leakage_power () {
+      when : "A&TE_B";
+      value : 454.65;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00464;
+      rise_capacitance : 0.00464;
+      fall_capacitance : 0.00464;
+      max_transition : 2.5074;
+    }
+    pin (TE_B) {
+      direction : input;
+      capacitance : 0.00931;
+      rise_capacitance : 0.00911;
+      fall_capacitance : 0.00951;
+      max_transition : 2.5074;
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+      three_state : "TE_B";
+      capacitance : 0.00744;
+      rise_capacitance : 0.00758;
+      fall_capacitance : 0.0073;
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0814219, 0.331614, 0.50021, 0.779042, 1.24592, 2.02406, 3.32095", \
+            "0.0970297, 0.347944, 0.517027, 0.796664, 1.26489, 2.04528, 3.34591", \
+            "0.112517, 0.364149, 0.533714, 0.81415, 1.28372, 2.06633, 3.37068", \
+            "0.143613, 0.396683, 0.567219, 0.849258, 1.32151, 2.1086, 3.42041", \
+            "0.205924, 0.461878, 0.634356, 0.91961, 1.39724, 2.1933, 3.52006", \
+            "0.330426, 0.592142, 0.768503, 1.06018, 1.54856, 2.36254, 3.71916", \
+            "0.579431, 0.852669, 1.0368, 1.34131, 1.8512, 2.70101, 4.11737" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.02253, 0.547572, 0.90138, 1.48652, 2.4663, 4.09926, 6.82086", \
+            "0.03033, 0.555372, 0.90918, 1.49432, 2.4741, 4.10706, 6.82866", \
+            "0.03807, 0.563112, 0.91692, 1.50206, 2.48184, 4.1148, 6.8364", \
+            "0.05361, 0.578652, 0.93246, 1.5176, 2.49738, 4.13034, 6.85194", \
+            "0.08475, 0.609792, 0.9636, 1.54874, 2.52852, 4.16148, 6.88308", \
+            "0.14697, 0.672012, 1.02582, 1.61096, 2.59074, 4.2237, 6.9453", \
+            "0.27141, 0.796452, 1.15026, 1.7354, 2.71518, 4.34814, 7.06974" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0692086, 0.281872, 0.425179, 0.662186, 1.05903, 1.72045, 2.82281", \
+            "0.0824752, 0.295753, 0.439473, 0.677164, 1.07516, 1.73848, 2.84403", \
+            "0.0956398, 0.309526, 0.453657, 0.692028, 1.09116, 1.75638, 2.86508", \
+            "0.122071, 0.337181, 0.482136, 0.721869, 1.12328, 1.79231, 2.90735", \
+            "0.175035, 0.392596, 0.539203, 0.781668, 1.18766, 1.8643, 2.99205", \
+            "0.280862, 0.50332, 0.653227, 0.90115, 1.31628, 2.00816, 3.16129", \
+            "0.492516, 0.724769, 0.881276, 1.14012, 1.57352, 2.29586, 3.49976" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0191505, 0.465436, 0.766173, 1.26355, 2.09636, 3.48437, 5.79773", \
+            "0.0257805, 0.472066, 0.772803, 1.27018, 2.10299, 3.491, 5.80436", \
+            "0.0323595, 0.478645, 0.779382, 1.27675, 2.10956, 3.49758, 5.81094", \
+            "0.0455685, 0.491854, 0.792591, 1.28996, 2.12277, 3.51079, 5.82415", \
+            "0.0720375, 0.518323, 0.81906, 1.31643, 2.14924, 3.53726, 5.85062", \
+            "0.124924, 0.57121, 0.871947, 1.36932, 2.20213, 3.59015, 5.90351", \
+            "0.230699, 0.676984, 0.977721, 1.47509, 2.3079, 3.69592, 6.00928" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0964219, 0.346614, 0.51521, 0.794042, 1.26092, 2.03906, 3.33595", \
+            "0.11203, 0.362944, 0.532027, 0.811664, 1.27989, 2.06028, 3.36091", \
+            "0.127517, 0.379149, 0.548714, 0.82915, 1.29872, 2.08133, 3.38568", \
+            "0.158613, 0.411683, 0.582219, 0.864258, 1.33651, 2.1236, 3.43541", \
+            "0.220924, 0.476878, 0.649356, 0.93461, 1.41224, 2.2083, 3.53506", \
+            "0.345426, 0.607142, 0.783503, 1.07518, 1.56356, 2.37754, 3.73416", \
+            "0.594431, 0.867669, 1.0518, 1.35631, 1.8662, 2.71601, 4.13237" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.02253, 0.547572, 0.90138, 1.48652, 2.4663, 4.09926, 6.82086", \
+            "0.03033, 0.555372, 0.90918, 1.49432, 2.4741, 4.10706, 6.82866", \
+            "0.03807, 0.563112, 0.91692, 1.50206, 2.48184, 4.1148, 6.8364", \
+            "0.05361, 0.578652, 0.93246, 1.5176, 2.49738, 4.13034, 6.85194", \
+            "0.08475, 0.609792, 0.9636, 1.54874, 2.52852, 4.16148, 6.88308", \
+            "0.14697, 0.672012, 1.02582, 1.61096, 2.59074, 4.2237, 6.9453", \
+            "0.27141, 0.796452, 1.15026, 1.7354, 2.71518, 4.34814, 7.06974" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0819586, 0.294622, 0.437929, 0.674936, 1.07178, 1.7332, 2.83556", \
+            "0.0952252, 0.308503, 0.452223, 0.689914, 1.08791, 1.75123, 2.85678", \
+            "0.10839, 0.322276, 0.466407, 0.704778, 1.10391, 1.76913, 2.87783", \
+            "0.134821, 0.349931, 0.494886, 0.734619, 1.13603, 1.80506, 2.9201", \
+            "0.187785, 0.405346, 0.551953, 0.794418, 1.20041, 1.87705, 3.0048", \
+            "0.293612, 0.51607, 0.665977, 0.9139, 1.32903, 2.02091, 3.17404", \
+            "0.505266, 0.737519, 0.894026, 1.15287, 1.58627, 2.30861, 3.51251" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0191505, 0.465436, 0.766173, 1.26355, 2.09636, 3.48437, 5.79773", \
+            "0.0257805, 0.472066, 0.772803, 1.27018, 2.10299, 3.491, 5.80436", \
+            "0.0323595, 0.478645, 0.779382, 1.27675, 2.10956, 3.49758, 5.81094", \
+            "0.0455685, 0.491854, 0.792591, 1.28996, 2.12277, 3.51079, 5.82415", \
+            "0.0720375, 0.518323, 0.81906, 1.31643, 2.14924, 3.53726, 5.85062", \
+            "0.124924, 0.57121, 0.871947, 1.36932, 2.20213, 3.59015, 5.90351", \
+            "0.230699, 0.676984, 0.977721, 1.47509, 2.3079, 3.69592, 6.00928" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.04686, 0.04686, 0.04686, 0.04686, 0.04686, 0.04686, 0.04686", \
+            "0.05466, 0.05466, 0.05466, 0.05466, 0.05466, 0.05466, 0.05466", \
+            "0.0624, 0.0624, 0.0624, 0.0624, 0.0624, 0.0624, 0.0624", \
+            "0.07794, 0.07794, 0.07794, 0.07794, 0.07794, 0.07794, 0.07794", \
+            "0.10908, 0.10908, 0.10908, 0.10908, 0.10908, 0.10908, 0.10908", \
+            "0.1713, 0.1713, 0.1713, 0.1713, 0.1713, 0.1713, 0.1713", \
+            "0.29574, 0.29574, 0.29574, 0.29574, 0.29574, 0.29574, 0.29574" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.022232, 0.022232, 0.022232, 0.022232, 0.022232, 0.022232, 0.022232", \
+            "0.031592, 0.031592, 0.031592, 0.031592, 0.031592, 0.031592, 0.031592", \
+            "0.04088, 0.04088, 0.04088, 0.04088, 0.04088, 0.04088, 0.04088", \
+            "0.059528, 0.059528, 0.059528, 0.059528, 0.059528, 0.059528, 0.059528", \
+            "0.096896, 0.096896, 0.096896, 0.096896, 0.096896, 0.096896, 0.096896", \
+            "0.17156, 0.17156, 0.17156, 0.17156, 0.17156, 0.17156, 0.17156", \
+            "0.320888, 0.320888, 0.320888, 0.320888, 0.320888, 0.320888, 0.320888" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.039831, 0.039831, 0.039831, 0.039831, 0.039831, 0.039831, 0.039831", \
+            "0.046461, 0.046461, 0.046461, 0.046461, 0.046461, 0.046461, 0.046461", \
+            "0.05304, 0.05304, 0.05304, 0.05304, 0.05304, 0.05304, 0.05304", \
+            "0.066249, 0.066249, 0.066249, 0.066249, 0.066249, 0.066249, 0.066249", \
+            "0.092718, 0.092718, 0.092718, 0.092718, 0.092718, 0.092718, 0.092718", \
+            "0.145605, 0.145605, 0.145605, 0.145605, 0.145605, 0.145605, 0.145605", \
+            "0.251379, 0.251379, 0.251379, 0.251379, 0.251379, 0.251379, 0.251379" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0188972, 0.0188972, 0.0188972, 0.0188972, 0.0188972, 0.0188972, 0.0188972", \
+            "0.0268532, 0.0268532, 0.0268532, 0.0268532, 0.0268532, 0.0268532, 0.0268532", \
+            "0.034748, 0.034748, 0.034748, 0.034748, 0.034748, 0.034748, 0.034748", \
+            "0.0505988, 0.0505988, 0.0505988, 0.0505988, 0.0505988, 0.0505988, 0.0505988", \
+            "0.0823616, 0.0823616, 0.0823616, 0.0823616, 0.0823616, 0.0823616, 0.0823616", \
+            "0.145826, 0.145826, 0.145826, 0.145826, 0.145826, 0.145826, 0.145826", \
+            "0.272755, 0.272755, 0.272755, 0.272755, 0.272755, 0.272755, 0.272755" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558", \
+            "0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898", \
+            "0.012522, 0.012522, 0.012522, 0.012522, 0.012522, 0.012522, 0.012522", \
+            "0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882", \
+            "0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224", \
+            "0.015789, 0.015789, 0.015789, 0.015789, 0.015789, 0.015789, 0.015789", \
+            "0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558", \
+            "0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898", \
+            "0.019522, 0.019522, 0.019522, 0.019522, 0.019522, 0.019522, 0.019522", \
+            "0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882", \
+            "0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224", \
+            "0.022789, 0.022789, 0.022789, 0.022789, 0.022789, 0.022789, 0.022789", \
+            "0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "TE_B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558", \
+            "0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898", \
+            "0.012522, 0.012522, 0.012522, 0.012522, 0.012522, 0.012522, 0.012522", \
+            "0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882", \
+            "0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224", \
+            "0.015789, 0.015789, 0.015789, 0.015789, 0.015789, 0.015789, 0.015789", \
+            "0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558", \
+            "0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898", \
+            "0.019522, 0.019522, 0.019522, 0.019522, 0.019522, 0.019522, 0.019522", \
+            "0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882", \
+            "0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224", \
+            "0.022789, 0.022789, 0.022789, 0.022789, 0.022789, 0.022789, 0.022789", \
+            "0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -546,4 +546,276 @@ library (culvert_typ_1p20V_27C) {
     area : 9.6768;
     cell_leakage_power : 0;
   }
+  cell (culvert_ebufn_4) {
+    area : 31.4496;
+    cell_leakage_power : 360.7;
+    leakage_power () {
+      when : "!A&!TE_B";
+      value : 491;
+    }
+    leakage_power () {
+      when : "!A&TE_B";
+      value : 220;
+    }
+    leakage_power () {
+      when : "A&!TE_B";
+      value : 428.7;
+    }
+    leakage_power () {
+      when : "A&TE_B";
+      value : 303.1;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00464;
+      rise_capacitance : 0.00464;
+      fall_capacitance : 0.00464;
+      max_transition : 2.5074;
+    }
+    pin (TE_B) {
+      direction : input;
+      capacitance : 0.00931;
+      rise_capacitance : 0.00911;
+      fall_capacitance : 0.00951;
+      max_transition : 2.5074;
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+      three_state : "TE_B";
+      capacitance : 0.00744;
+      rise_capacitance : 0.00758;
+      fall_capacitance : 0.0073;
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0555219, 0.222374, 0.33481, 0.520762, 0.832124, 1.35106, 2.21595", \
+            "0.0711297, 0.238704, 0.351627, 0.538384, 0.851093, 1.37228, 2.24091", \
+            "0.0866174, 0.254909, 0.368314, 0.55587, 0.869917, 1.39333, 2.26568", \
+            "0.117713, 0.287443, 0.401819, 0.590978, 0.90771, 1.4356, 2.31541", \
+            "0.180024, 0.352638, 0.468956, 0.66133, 0.983443, 1.5203, 2.41506", \
+            "0.304526, 0.482902, 0.603103, 0.801897, 1.13476, 1.68954, 2.61416", \
+            "0.553531, 0.743429, 0.871395, 1.08303, 1.4374, 2.02801, 3.01237" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.02064, 0.370668, 0.60654, 0.996636, 1.64982, 2.73846, 4.55286", \
+            "0.02844, 0.378468, 0.61434, 1.00444, 1.65762, 2.74626, 4.56066", \
+            "0.03618, 0.386208, 0.62208, 1.01218, 1.66536, 2.754, 4.5684", \
+            "0.05172, 0.401748, 0.63762, 1.02772, 1.6809, 2.76954, 4.58394", \
+            "0.08286, 0.432888, 0.66876, 1.05886, 1.71204, 2.80068, 4.61508", \
+            "0.14508, 0.495108, 0.73098, 1.12108, 1.77426, 2.8629, 4.6773", \
+            "0.26952, 0.619548, 0.85542, 1.24552, 1.8987, 2.98734, 4.80174" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0471936, 0.189018, 0.284589, 0.442648, 0.707305, 1.1484, 1.88356", \
+            "0.0604602, 0.202899, 0.298883, 0.457626, 0.723429, 1.16643, 1.90478", \
+            "0.0736248, 0.216672, 0.313067, 0.47249, 0.739429, 1.18433, 1.92583", \
+            "0.100056, 0.244327, 0.341546, 0.502331, 0.771554, 1.22026, 1.9681", \
+            "0.15302, 0.299742, 0.398613, 0.56213, 0.835926, 1.29225, 2.0528", \
+            "0.258847, 0.410466, 0.512637, 0.681612, 0.964547, 1.43611, 2.22204", \
+            "0.470501, 0.631915, 0.740686, 0.920577, 1.22179, 1.72381, 2.56051" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.017544, 0.315068, 0.515559, 0.847141, 1.40235, 2.32769, 3.86993", \
+            "0.024174, 0.321698, 0.522189, 0.853771, 1.40898, 2.33432, 3.87656", \
+            "0.030753, 0.328277, 0.528768, 0.86035, 1.41556, 2.3409, 3.88314", \
+            "0.043962, 0.341486, 0.541977, 0.873559, 1.42877, 2.35411, 3.89635", \
+            "0.070431, 0.367955, 0.568446, 0.900028, 1.45523, 2.38058, 3.92282", \
+            "0.123318, 0.420842, 0.621333, 0.952915, 1.50812, 2.43346, 3.97571", \
+            "0.229092, 0.526616, 0.727107, 1.05869, 1.6139, 2.53924, 4.08148" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0655219, 0.232374, 0.34481, 0.530762, 0.842124, 1.36106, 2.22595", \
+            "0.0811297, 0.248704, 0.361627, 0.548384, 0.861093, 1.38228, 2.25091", \
+            "0.0966174, 0.264909, 0.378314, 0.56587, 0.879917, 1.40333, 2.27568", \
+            "0.127713, 0.297443, 0.411819, 0.600978, 0.91771, 1.4456, 2.32541", \
+            "0.190024, 0.362638, 0.478956, 0.67133, 0.993443, 1.5303, 2.42506", \
+            "0.314526, 0.492902, 0.613103, 0.811897, 1.14476, 1.69954, 2.62416", \
+            "0.563531, 0.753429, 0.881395, 1.09303, 1.4474, 2.03801, 3.02237" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.02064, 0.370668, 0.60654, 0.996636, 1.64982, 2.73846, 4.55286", \
+            "0.02844, 0.378468, 0.61434, 1.00444, 1.65762, 2.74626, 4.56066", \
+            "0.03618, 0.386208, 0.62208, 1.01218, 1.66536, 2.754, 4.5684", \
+            "0.05172, 0.401748, 0.63762, 1.02772, 1.6809, 2.76954, 4.58394", \
+            "0.08286, 0.432888, 0.66876, 1.05886, 1.71204, 2.80068, 4.61508", \
+            "0.14508, 0.495108, 0.73098, 1.12108, 1.77426, 2.8629, 4.6773", \
+            "0.26952, 0.619548, 0.85542, 1.24552, 1.8987, 2.98734, 4.80174" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0556936, 0.197518, 0.293089, 0.451148, 0.715805, 1.1569, 1.89206", \
+            "0.0689602, 0.211399, 0.307383, 0.466126, 0.731929, 1.17493, 1.91328", \
+            "0.0821248, 0.225172, 0.321567, 0.48099, 0.747929, 1.19283, 1.93433", \
+            "0.108556, 0.252827, 0.350046, 0.510831, 0.780054, 1.22876, 1.9766", \
+            "0.16152, 0.308242, 0.407113, 0.57063, 0.844426, 1.30075, 2.0613", \
+            "0.267347, 0.418966, 0.521137, 0.690112, 0.973047, 1.44461, 2.23054", \
+            "0.479001, 0.640415, 0.749186, 0.929077, 1.23029, 1.73231, 2.56901" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.017544, 0.315068, 0.515559, 0.847141, 1.40235, 2.32769, 3.86993", \
+            "0.024174, 0.321698, 0.522189, 0.853771, 1.40898, 2.33432, 3.87656", \
+            "0.030753, 0.328277, 0.528768, 0.86035, 1.41556, 2.3409, 3.88314", \
+            "0.043962, 0.341486, 0.541977, 0.873559, 1.42877, 2.35411, 3.89635", \
+            "0.070431, 0.367955, 0.568446, 0.900028, 1.45523, 2.38058, 3.92282", \
+            "0.123318, 0.420842, 0.621333, 0.952915, 1.50812, 2.43346, 3.97571", \
+            "0.229092, 0.526616, 0.727107, 1.05869, 1.6139, 2.53924, 4.08148" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.03186, 0.03186, 0.03186, 0.03186, 0.03186, 0.03186, 0.03186", \
+            "0.03966, 0.03966, 0.03966, 0.03966, 0.03966, 0.03966, 0.03966", \
+            "0.0474, 0.0474, 0.0474, 0.0474, 0.0474, 0.0474, 0.0474", \
+            "0.06294, 0.06294, 0.06294, 0.06294, 0.06294, 0.06294, 0.06294", \
+            "0.09408, 0.09408, 0.09408, 0.09408, 0.09408, 0.09408, 0.09408", \
+            "0.1563, 0.1563, 0.1563, 0.1563, 0.1563, 0.1563, 0.1563", \
+            "0.28074, 0.28074, 0.28074, 0.28074, 0.28074, 0.28074, 0.28074" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.022232, 0.022232, 0.022232, 0.022232, 0.022232, 0.022232, 0.022232", \
+            "0.031592, 0.031592, 0.031592, 0.031592, 0.031592, 0.031592, 0.031592", \
+            "0.04088, 0.04088, 0.04088, 0.04088, 0.04088, 0.04088, 0.04088", \
+            "0.059528, 0.059528, 0.059528, 0.059528, 0.059528, 0.059528, 0.059528", \
+            "0.096896, 0.096896, 0.096896, 0.096896, 0.096896, 0.096896, 0.096896", \
+            "0.17156, 0.17156, 0.17156, 0.17156, 0.17156, 0.17156, 0.17156", \
+            "0.320888, 0.320888, 0.320888, 0.320888, 0.320888, 0.320888, 0.320888" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.027081, 0.027081, 0.027081, 0.027081, 0.027081, 0.027081, 0.027081", \
+            "0.033711, 0.033711, 0.033711, 0.033711, 0.033711, 0.033711, 0.033711", \
+            "0.04029, 0.04029, 0.04029, 0.04029, 0.04029, 0.04029, 0.04029", \
+            "0.053499, 0.053499, 0.053499, 0.053499, 0.053499, 0.053499, 0.053499", \
+            "0.079968, 0.079968, 0.079968, 0.079968, 0.079968, 0.079968, 0.079968", \
+            "0.132855, 0.132855, 0.132855, 0.132855, 0.132855, 0.132855, 0.132855", \
+            "0.238629, 0.238629, 0.238629, 0.238629, 0.238629, 0.238629, 0.238629" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0188972, 0.0188972, 0.0188972, 0.0188972, 0.0188972, 0.0188972, 0.0188972", \
+            "0.0268532, 0.0268532, 0.0268532, 0.0268532, 0.0268532, 0.0268532, 0.0268532", \
+            "0.034748, 0.034748, 0.034748, 0.034748, 0.034748, 0.034748, 0.034748", \
+            "0.0505988, 0.0505988, 0.0505988, 0.0505988, 0.0505988, 0.0505988, 0.0505988", \
+            "0.0823616, 0.0823616, 0.0823616, 0.0823616, 0.0823616, 0.0823616, 0.0823616", \
+            "0.145826, 0.145826, 0.145826, 0.145826, 0.145826, 0.145826, 0.145826", \
+            "0.272755, 0.272755, 0.272755, 0.272755, 0.272755, 0.272755, 0.272755" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558", \
+            "0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898", \
+            "0.012522, 0.012522, 0.012522, 0.012522, 0.012522, 0.012522, 0.012522", \
+            "0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882", \
+            "0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224", \
+            "0.015789, 0.015789, 0.015789, 0.015789, 0.015789, 0.015789, 0.015789", \
+            "0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558", \
+            "0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898", \
+            "0.019522, 0.019522, 0.019522, 0.019522, 0.019522, 0.019522, 0.019522", \
+            "0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882", \
+            "0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224", \
+            "0.022789, 0.022789, 0.022789, 0.022789, 0.022789, 0.022789, 0.022789", \
+            "0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "TE_B";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558, 0.0120558", \
+            "0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898, 0.0122898", \
+            "0.012522, 0.012522, 0.012522, 0.012522, 0.012522, 0.012522, 0.012522", \
+            "0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882, 0.0129882", \
+            "0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224, 0.0139224", \
+            "0.015789, 0.015789, 0.015789, 0.015789, 0.015789, 0.015789, 0.015789", \
+            "0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222, 0.0195222" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558, 0.0190558", \
+            "0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898, 0.0192898", \
+            "0.019522, 0.019522, 0.019522, 0.019522, 0.019522, 0.019522, 0.019522", \
+            "0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882, 0.0199882", \
+            "0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224, 0.0209224", \
+            "0.022789, 0.022789, 0.022789, 0.022789, 0.022789, 0.022789, 0.022789", \
+            "0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222, 0.0265222" \
+          );
+        }
+      }
+    }
+  }
 }

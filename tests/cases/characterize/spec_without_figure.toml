@@ -1,0 +1,12 @@
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[library]
+cells = ["culvert_inv_2"]
+
+[[spec]]
+name = "off_current"
+max = 50

@@ -5,23 +5,25 @@ culvert-mux is a library of multiplexers and tri-state bus drivers for IHP SG13G
 | cell | function | views |
 |---|---|---|
 | culvert_inv_2 | Y = !A | GDS, LEF, Liberty, Verilog, datasheet |
+| culvert_buf_4 | X = A | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_mux2_1 | X = S ? A1 : A0 | GDS, LEF, Liberty, Verilog, datasheet |
+| culvert_ebufn_4 | Z = A while TE_B = 0, else high-Z | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_tiehi, culvert_tielo | L_HI = 1, L_LO = 0 | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_tap | ntap and ptap, also the row endcap | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_fill_1, culvert_fill_4 | rails, NWell and pSD | GDS, LEF, Liberty, Verilog, datasheet |
 
-Liberty is built at typ_1p20V_27C and slow_1p08V_m40C (`lib/`), Verilog models are in `verilog/`, and one datasheet a cell is in `doc/datasheets/`. `doc/spec.rst` fixes the template, the rule-by-rule stack, the cells and the characterisation, `doc/design_review.rst` keeps the review findings with the tests that cover them, and `doc/budget.rst` has the measured build, characterisation and sign-off times.
+Liberty is built at typ_1p20V_27C and slow_1p08V_m40C (`lib/`), Verilog models are in `verilog/`, and one datasheet a cell is in `doc/datasheets/`. Our benches are in `benches/`, among them the high-Z bench of culvert_ebufn_4 and the drive study of the release 1 drivers against the kit's (`doc/studies/drivers.rst`). `doc/spec.rst` fixes the template, the rule-by-rule stack, the cells and the characterisation, `doc/design_review.rst` keeps the review findings with the tests that cover them, and `doc/budget.rst` has the measured build, characterisation and sign-off times.
 
 The cells of later releases, the corners of `make temps` and the routed blocks are listed in `signoff/pending` until they are built.
 
 ## Commands
 
 ```
-make library    # builds culvert, every cell, their extracted netlists, Liberty, Verilog and datasheets under build/
+make library    # builds culvert, every cell, their extracted netlists, Liberty, Verilog, bench figures and datasheets under build/
 make check      # unit and glue tests, a rebuild from source, then signoff run signoff/culvert.toml
 ```
 
-`make views` copies the built LEF, Liberty, Verilog, datasheets and layout pictures into `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, where they are committed. CI never runs it, so the sign-off compares the committed views with the ones it has just built. `.ci/run` installs the Debian packages that these commands use, then runs `make check`.
+The datasheets show the figures of the specification rows that hold each cell, which `make figures` takes from `signoff sim` of the benches. `make views` copies the built LEF, Liberty, Verilog, datasheets and layout pictures into `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, where they are committed. CI never runs it, so the sign-off compares the committed views with the ones it has just built. `.ci/run` installs the Debian packages that these commands use, then runs `make check`.
 
 ## What the commands need
 
