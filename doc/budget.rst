@@ -57,12 +57,14 @@ The first ``make glue`` in a fresh clone also makes the venv and installs pytest
 
 The kit's DRC takes about 1 s a cell here, far less than the 22 s that the plan assumed, because our cells are small and flat.
 
-The whole of ``.ci/run``, on a clean clone of commit f686fcf with an empty HOME and including ``apt-get update`` and the package installs, took 155 s held to two cores (``taskset -c 0,1``, ``JOBS=2``) and 67 s on all eight. Characterisation was 46 s and 22 s of that. Before characterisation came, at commit 59e974b, it took 36 s on eight cores.
+The whole of ``.ci/run``, on a clean clone of commit 84a9e0f (nine cells and four planted faults) with an empty HOME and including ``apt-get update`` and the package installs, took 321 s held to two cores (``taskset -c 0,1``, ``JOBS=2``) and 179 s on all eight. Characterisation was 97 s and 37 s of that, and the faults check 86 s and 74 s. On the same clone held to two cores, ``make figures`` (five ``signoff sim`` runs) took 13 s and ``signoff run signoff/culvert.toml`` alone 104 s.
+
+Earlier runs for comparison: 155 s on two cores and 67 s on eight at commit f686fcf (seven cells, one fault), and 36 s on eight cores at commit 59e974b, before characterisation.
 
 Characterisation
 ----------------
 
-``culvert characterize signoff/culvert.toml`` ran in a fresh clone of commit 2a34bb4 after ``make library``, on 2026-12-19, once for all seven cells and once for each cell alone (``--only``), held to two cores with ``taskset -c 0,1`` and ``-j 2``, then on all eight cores with ``-j 8``. Both corners are in every run.
+``culvert characterize signoff/culvert.toml`` ran in a fresh clone of commit 2a34bb4 after ``make library``, on 2026-12-19, once for all seven cells and once for each cell alone (``--only``), held to two cores with ``taskset -c 0,1`` and ``-j 2``, then on all eight cores with ``-j 8``. Both corners are in every run. The rows of culvert_buf_4 and culvert_ebufn_4 and of all nine cells come from the clean clones of commit 84a9e0f above, the two single cells held to two cores after ``.ci/run``, and all nine inside ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -79,17 +81,52 @@ Characterisation
      - 8 full arcs, 8 screens, 2 leakage
      - 47.8 s
      - 27.8 s
+   * - culvert_buf_4
+     - 2 full arcs, 2 leakage
+     - 9.8 s
+     -
+   * - culvert_ebufn_4
+     - 2 full arcs, 4 enable, 4 disable, 2 output capacitance, 2 leakage
+     - 41.0 s
+     -
    * - culvert_tiehi, culvert_tielo, culvert_tap, culvert_fill_1, culvert_fill_4
      - 2 leakage each
      - 0.2 s each
      - 0.1 to 0.2 s each
-   * - all seven, one run
+   * - all seven, one run (2a34bb4)
      - 10 full arcs, 8 screens, 14 leakage
      - 49.7 s
      - 31.9 s
+   * - all nine, one run (84a9e0f)
+     - 14 full arcs, 4 enable, 4 disable, 8 screens, 2 output capacitance, 18 leakage
+     - 96.7 s
+     - 36.8 s
 
-A full 7 x 7 arc of culvert_mux2_1 takes about 10 s on one core and one of culvert_inv_2 about 5 s. All cores help less than the count suggests, because the screens must finish before the grouped arcs start, and the last arcs of the second phase run alone.
+A full 7 x 7 arc of culvert_mux2_1 takes about 10 s on one core and one of culvert_inv_2 about 5 s. The A arc of culvert_ebufn_4 takes about 19 s, because its load index goes to 1.2 pF and the settle time grows with the load. An enable run takes about 10 s and a disable run under 2 s, because it runs only the seven slews with no load. All cores help less than the count suggests, because the screens must finish before the grouped arcs start, and the last arcs of the second phase run alone.
 
 The plan budgets 15 minutes on 2 cores for the release 2 cells at two corners, from about 50 full arcs after screening at 32 s each. At the 10 s that our mux arcs take, 50 arcs need about 500 s of one core, or about 4 minutes on two, and twice that if the wider cells' arcs take twice as long. Screens add under 1 s each. So the budget holds with room to spare, as far as these cells can tell. The group count of mux4_1 is measured when it is built.
 
-Not measured yet: block place and route, and the router fault's fresh compile inside ``signoff run``. Those parts are not built, and their lines of the plan's table stay estimates until they are.
+Fault runs
+----------
+
+The faults check plants each entry in a copy of the project and its build and runs the check that it names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - time
+     - where
+   * - faults check, four entries
+     - 86 s on two cores, 74 s on eight
+     - inside ``.ci/run`` at commit 84a9e0f, as above
+   * - ``router_shared_point`` build alone (fresh CMake folder, compile with ``JOBS=2``, every cell)
+     - about 75 s on two cores
+     - a copy of the working tree before commit 84a9e0f, run once outside signoff
+   * - ``mux2_pin_swap``, ``ebufn_enable_cut`` and ``ebufn_enable_cut_highz`` together
+     - 24 s on two cores
+     - ``signoff run --only faults`` in a copy of the working tree before commit 84a9e0f
+
+The router fault's compile is most of the check, and it compiles with two jobs whatever the machine has. The plan estimated 1 minute for it.
+
+Not measured yet: block place and route. That part is not built, and its line of the plan's table stays an estimate until it is.

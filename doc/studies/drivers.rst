@@ -141,12 +141,7 @@ The tables come from one run of
 
    signoff sim signoff/culvert.toml drivers
 
-at both CI corners, on commit c7e63df ("One reader of keyword rows for both ngspice outputs") with the cell sources of culvert_ebufn_4 and culvert_buf_4 and this testbench not yet committed. The sources had these SHA-256 prefixes:
-
-- ``culvert_ebufn_4.cdl`` 627b2206, ``culvert_ebufn_4.sym`` abf4596f
-- ``culvert_buf_4.cdl`` 5c5a4647, ``culvert_buf_4.sym`` 48671bd0
-
-The GDS of both cells in ``build/gds`` was byte for byte what ``culvert cell`` writes from those sources.
+at both CI corners, on commit 84a9e0f after ``make library``. The figures are rounded from that run's output. ``make figures`` runs the same bench in every ``make check``, and ``signoff run`` prints the four ratios as stretch rows.
 
 typ_1p20V_27C
 ~~~~~~~~~~~~~
