@@ -1,11 +1,10 @@
 import math
-import os
-import re
 import subprocess
 
 import pytest
 
 from layout_facts import REPO
+from spice_runs import check_run, pdk_root, read_figures, simulate
 
 # The estimate is the first-order one for a step input: an output stack with its gates fully on
 # is an equivalent resistance R_eq = 0.75 VDD / I_on, and the 50 % delay grows by ln 2 R_eq per
@@ -67,53 +66,17 @@ print r_rise_kohm r_fall_kohm
 .end
 """
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-# NGSPICE OUTPUT
-def read_figures(text, names):
-    figures = {}
-    for name in names:
-        lines = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
-        assert lines, f"ngspice printed no {name}:\n{text}"
-        assert len(lines) == 1, f"ngspice printed {name} {len(lines)} times:\n{text}"
-        assert re.fullmatch(NUMBER, lines[0]), f"garbled value of {name}: {lines[0]!r}"
-        figures[name] = float(lines[0])
-    return figures
-
-
-def check_run(run):
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    assert not errors, "\n".join(errors)
-    return run.stdout
-
-
-def simulate(folder, deck):
-    pdk = os.environ["PDK_ROOT"]
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(
-        "".join(f"osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}'\n"
-                for model in ("psp103.osdi", "psp103_nqs.osdi")))
-    (folder / "run.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    return check_run(run)
-
-
 # DECKS
 def header(corner):
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
     assert NETLIST.is_file(), f"{NETLIST} is missing, run make library"
     section, vdd, temp = CORNERS[corner]
-    return HEADER.format(pdk=pdk, section=section, netlist=NETLIST, temp=temp, vdd=vdd)
+    return HEADER.format(pdk=pdk_root(), section=section, netlist=NETLIST, temp=temp, vdd=vdd)
 
 
 def estimate(tmp_path, corner):
     vdd = CORNERS[corner][1]
     names = [f"on_{edge}_ua" for edge in EDGES]
-    current = read_figures(simulate(tmp_path / "current", CURRENT_DECK.format(header=header(corner))), names)
+    current = read_figures(simulate(tmp_path / "current", "run.sp", CURRENT_DECK.format(header=header(corner))), names)
     for name in names:
         assert current[name] > 0, (name, current)
     return {edge: math.log(2) * 0.75 * vdd / current[f"on_{edge}_ua"] * 1e3 for edge in EDGES}
@@ -124,7 +87,7 @@ def slope(tmp_path, corner):
     small, large = LOADS_FF
     deck = SLOPE_DECK.format(header=header(corner), half=vdd / 2, small=small, large=large, span=large - small,
                              rise_end=0.5 + RAMP_NS, fall_end=2.5 + RAMP_NS)
-    measured = read_figures(simulate(tmp_path / "slope", deck), [f"r_{edge}_kohm" for edge in EDGES])
+    measured = read_figures(simulate(tmp_path / "slope", "run.sp", deck), [f"r_{edge}_kohm" for edge in EDGES])
     return {edge: measured[f"r_{edge}_kohm"] for edge in EDGES}
 
 

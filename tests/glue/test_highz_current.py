@@ -1,10 +1,9 @@
-import os
-import re
 import subprocess
 
 import pytest
 
 from layout_facts import REPO
+from spice_runs import check_run, pdk_root, read_figures, simulate
 
 # The high-Z bench reads the current through Z from the source that holds Z. This deck takes the
 # same current from the other four ports instead: every copy of the cell has its own VDD, VSS,
@@ -51,37 +50,10 @@ op
 
 MEASURE = "let z_{state}_na = (i(vdd_{state}) + i(vss_{state}) + i(va_{state}) + i(vte_{state})) * 1e9\n"
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-# NGSPICE OUTPUT
-# A figure must be printed exactly once as a plain number, so a lost line, a nan or a
-# second copy from a rerun never reads as a current.
-def read_figures(text, names):
-    figures = {}
-    for name in names:
-        lines = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
-        assert lines, f"ngspice printed no {name}:\n{text}"
-        assert len(lines) == 1, f"ngspice printed {name} {len(lines)} times:\n{text}"
-        assert re.fullmatch(NUMBER, lines[0]), f"garbled value of {name}: {lines[0]!r}"
-        figures[name] = float(lines[0])
-    return figures
-
-
-def check_run(run):
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    assert not errors, "\n".join(errors)
-    return run.stdout
-
-
 # DECKS
 def header():
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
     assert NETLIST.is_file(), f"{NETLIST} is missing, run make library"
-    return pdk, HEADER.format(pdk=pdk, corner=CORNER, netlist=NETLIST, temp=TEMP, vdd=VDD)
+    return HEADER.format(pdk=pdk_root(), corner=CORNER, netlist=NETLIST, temp=TEMP, vdd=VDD)
 
 
 def bench_deck(head):
@@ -97,21 +69,11 @@ def supply_deck(head):
     return SUPPLY_DECK.format(head=head, states=states, measures=measures, figures=" ".join(STATE_FIGURES))
 
 
-def simulate(folder, name, deck, pdk):
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(
-        "".join(f"osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}'\n"
-                for model in ("psp103.osdi", "psp103_nqs.osdi")))
-    (folder / name).write_text(deck)
-    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120)
-    return check_run(run)
-
-
 # COMPARISON
 def test_highz_current_matches_supply_currents(tmp_path):
-    pdk, head = header()
-    bench = read_figures(simulate(tmp_path / "bench", "highz.sp", bench_deck(head), pdk), STATE_FIGURES + [WORST])
-    supply = read_figures(simulate(tmp_path / "supply", "supply.sp", supply_deck(head), pdk), STATE_FIGURES)
+    head = header()
+    bench = read_figures(simulate(tmp_path / "bench", "highz.sp", bench_deck(head)), STATE_FIGURES + [WORST])
+    supply = read_figures(simulate(tmp_path / "supply", "supply.sp", supply_deck(head)), STATE_FIGURES)
 
     for name in STATE_FIGURES:
         assert supply[name] == pytest.approx(bench[name], rel=TOLERANCE, abs=FLOOR_NA), (name, bench, supply)

@@ -1,10 +1,9 @@
-import os
 import re
-import subprocess
 
 import pytest
 
 from layout_facts import REPO
+from spice_runs import NUMBER, pdk_root, simulate
 
 # signoff simulates neither the disable arcs, nor the capacitance of a three-state output, nor the
 # energy of an enable edge. These decks take each of them another way on the extracted culvert_ebufn_4
@@ -97,33 +96,18 @@ def output_capacitance(page):
     return float(found.group(1))
 
 
-# NGSPICE
-def simulate(folder, deck):
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(
-        "".join(f"osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}'\n"
-                for model in ("psp103.osdi", "psp103_nqs.osdi")))
-    (folder / "run.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    assert not errors, "\n".join(errors)
-    return run.stdout
-
-
+# DECKS
 def header():
-    pdk = os.environ.get("PDK_ROOT")
     netlist = REPO / f"build/extracted/{CELL}.spice"
     assert netlist.is_file(), f"{netlist} is missing, run make library"
-    return HEADER.format(pdk=pdk, netlist=netlist, vdd=VDD)
+    return HEADER.format(pdk=pdk_root(), netlist=netlist, vdd=VDD)
 
 
+# A meas line prints its window after the value, so only its first word is read.
 def measured(text, name):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
     assert len(found) == 1, f"ngspice printed {name} {len(found)} times:\n{text}"
+    assert re.fullmatch(NUMBER, found[0]), f"garbled value of {name}: {found[0]!r}"
     return float(found[0])
 
 
@@ -158,7 +142,7 @@ def test_disable_delay(tmp_path):
         folder = tmp_path / edge
         deck = DISABLE_DECK.format(cell=CELL, header=header(), a=a, vdd=VDD, half=VDD / 2,
                                    ramp_end=1 + SLEW_NS / 0.6, data="hold.txt")
-        simulate(folder, deck)
+        simulate(folder, "run.sp", deck)
         simulated[edge] = release_delay(columns(folder / "hold.txt"))
     for edge in ("rise", "fall"):
         assert simulated[edge] == pytest.approx(sheet[edge], rel=TOLERANCE, abs=0.002), (edge, simulated, sheet)
@@ -175,7 +159,7 @@ def test_output_capacitance(tmp_path):
             folder = tmp_path / f"a{a}_{edge}"
             deck = CAPACITANCE_DECK.format(cell=CELL, header=header(), a=a, vdd=VDD, current=sign * current,
                                            start=start, end=end, edge=edge)
-            seconds = measured(simulate(folder, deck), "swing")
+            seconds = measured(simulate(folder, "run.sp", deck), "swing")
             values.append(current * seconds / VDD * 1e15)
     simulated = sum(values) / len(values)
     assert simulated == pytest.approx(sheet, rel=TOLERANCE), (values, sheet)
@@ -187,7 +171,7 @@ def test_enable_energy(tmp_path):
     stop = 1 + SLEW_NS / 0.6 + SETTLE_NS
     deck = ENERGY_DECK.format(cell=CELL, header=header(), vdd=VDD, load=LOAD_PF, ramp_end=1 + SLEW_NS / 0.6,
                               stop=stop, last=stop - 0.01)
-    text = simulate(tmp_path / "energy", deck)
+    text = simulate(tmp_path / "energy", "run.sp", deck)
     assert measured(text, "level") == pytest.approx(VDD, abs=0.01 * VDD)
     leakage = -VDD * (measured(text, "leak_before") + measured(text, "leak_after")) / 2
     supplied = -VDD * measured(text, "charge")
@@ -220,3 +204,11 @@ def test_missing_rows_fail():
         arc_row("no table here", "TE_B to Z (three_state_disable)")
     with pytest.raises(AssertionError, match="no capacitance of Z"):
         output_capacitance("   * - Z\n     - output\n     - n/a\n")
+
+
+def test_measured_reads_the_value_of_a_meas_line():
+    assert measured("swing = 8.9e-09 at= 8.9e-09\n", "swing") == 8.9e-09
+    with pytest.raises(AssertionError, match="garbled value of swing"):
+        measured("swing = failed\n", "swing")
+    with pytest.raises(AssertionError, match="printed swing 0 times"):
+        measured("", "swing")

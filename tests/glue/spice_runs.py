@@ -1,0 +1,46 @@
+import os
+import re
+import subprocess
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def pdk_root():
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    return pdk
+
+
+# NGSPICE OUTPUT
+# A figure must be printed exactly once as a plain number, so a lost line, a nan or a
+# second copy from a rerun never reads as a value.
+def read_figures(text, names):
+    figures = {}
+    for name in names:
+        lines = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
+        assert lines, f"ngspice printed no {name}:\n{text}"
+        assert len(lines) == 1, f"ngspice printed {name} {len(lines)} times:\n{text}"
+        assert re.fullmatch(NUMBER, lines[0]), f"garbled value of {name}: {lines[0]!r}"
+        figures[name] = float(lines[0])
+    return figures
+
+
+def check_run(run):
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    assert not errors, "\n".join(errors)
+    return run.stdout
+
+
+# ONE RUN
+# The kit's PSP models are loaded by a .spiceinit beside the deck, because ngspice's own spinit does not.
+def simulate(folder, name, deck):
+    pdk = pdk_root()
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(
+        "".join(f"osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}'\n"
+                for model in ("psp103.osdi", "psp103_nqs.osdi")))
+    (folder / name).write_text(deck)
+    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120)
+    return check_run(run)
