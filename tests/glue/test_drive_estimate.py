@@ -1,5 +1,7 @@
 import math
+import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -134,3 +136,36 @@ def test_failed_run_fails():
     run = subprocess.CompletedProcess([], 1, stdout="", stderr="")
     with pytest.raises(AssertionError):
         check_run(run)
+
+
+# DECK AREAS
+# The drive study multiplies by areas written into its deck, so they must follow the LEF.
+def lef_area(text, macro):
+    found = re.search(rf"MACRO {macro}\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.DOTALL)
+    assert found, f"no SIZE of {macro}"
+    return float(found.group(1)) * float(found.group(2))
+
+
+def deck_areas(text):
+    return {name: float(value) for name, value in re.findall(r"^\.param (area_\w+)=(\S+)", text, re.MULTILINE)}
+
+
+def test_study_areas_follow_the_lef():
+    areas = deck_areas((REPO / "benches/drivers.sp").read_text())
+    kit = (Path(pdk_root()) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef").read_text()
+    wanted = {
+        "area_ebufn4": lef_area((REPO / "lef/culvert_ebufn_4.lef").read_text(), "culvert_ebufn_4"),
+        "area_buf4": lef_area((REPO / "lef/culvert_buf_4.lef").read_text(), "culvert_buf_4"),
+        "area_kit_ebufn4": lef_area(kit, "sg13g2_ebufn_4"),
+        "area_kit_ebufn2": lef_area(kit, "sg13g2_ebufn_2"),
+        "area_kit_buf4": lef_area(kit, "sg13g2_buf_4"),
+    }
+    assert set(areas) == set(wanted), areas
+    for name, area in wanted.items():
+        assert areas[name] == pytest.approx(area, rel=1e-4), (name, areas[name], area)
+
+
+def test_lef_area_needs_its_macro():
+    assert lef_area("MACRO probe_inv_2\n  SIZE 1.92 BY 5.04 ;\n", "probe_inv_2") == pytest.approx(9.6768)
+    with pytest.raises(AssertionError, match="no SIZE of probe_buf_4"):
+        lef_area("MACRO probe_inv_2\n  SIZE 1.92 BY 5.04 ;\n", "probe_buf_4")
