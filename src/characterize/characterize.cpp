@@ -95,6 +95,11 @@ CellPlan plan_cell(const CharacterizeOptions& options, const std::string& name) 
 }
 
 // DECKS
+// An enable arc is positive where the pin's rising edge turns the driver on, a disable arc where it turns it off.
+bool enables_on_rise(const ArcStates& arc) {
+    return arc.kind == ArcKind::ThreeStateEnable ? arc.positive : !arc.positive;
+}
+
 // Every input state in which the output's driver is off.
 std::vector<std::map<std::string, bool>> off_states(const CellFunction& function, const std::string& output) {
     std::vector<std::map<std::string, bool>> found;
@@ -160,7 +165,7 @@ Job make_job(const Run& run, const std::vector<CellPlan>& plans, const std::vect
         ThreeStateDeck deck;
         deck.pin = arc.pin;
         deck.output = arc.output;
-        deck.enable_rising = arc.kind == ArcKind::ThreeStateEnable ? arc.positive : !arc.positive;
+        deck.enable_rising = enables_on_rise(arc);
         deck.level = state.level;
         deck.side = state.inputs;
         deck.points = run.points;
@@ -593,10 +598,10 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
             }
 
             // ARCS
-            std::map<std::tuple<std::string, std::string, ArcKind>, int> per_pin;
+            std::map<std::pair<std::string, std::string>, int> per_pin;
             for (std::size_t arc = 0; arc < plan.arcs.size(); ++arc)
                 if (plan.arcs[arc].kind == ArcKind::Combinational)
-                    per_pin[{plan.arcs[arc].pin, plan.arcs[arc].output, ArcKind::Combinational}] +=
+                    per_pin[{plan.arcs[arc].pin, plan.arcs[arc].output}] +=
                         static_cast<int>(groups.at({corner, cell, arc}).size());
 
             std::map<std::string, std::vector<double>> rise_samples, fall_samples;  // pF, per pin
@@ -608,8 +613,7 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
                 const ArcStates& states = plan.arcs[arc];
                 if (states.kind != ArcKind::Combinational) {
                     model.arcs.push_back(three_state_arc(results, plan, corner, cell, arc, vdd));
-                    const bool enable_rising =
-                        states.kind == ArcKind::ThreeStateEnable ? states.positive : !states.positive;
+                    const bool enable_rising = enables_on_rise(states);
                     for (int state = 0; state < static_cast<int>(states.states.size()); ++state) {
                         const FullKey key{corner, cell, arc, state};
                         if (states.kind == ArcKind::ThreeStateEnable) {
@@ -632,7 +636,7 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
                     timing.positive = states.positive;
                     for (int member : group.members)
                         timing.states.push_back(states.states[member]);
-                    if (per_pin.at({states.pin, states.output, ArcKind::Combinational}) > 1)
+                    if (per_pin.at({states.pin, states.output}) > 1)
                         timing.when = when_of(timing.states);
 
                     for (bool rise : {true, false}) {

@@ -80,8 +80,8 @@ std::map<std::string, std::string> arc_drives(const DeckSetup& setup, const std:
     return drives;
 }
 
-// The loop over grid points, up to the transient of one point. Each point gets edges ramps of the
-// pin, each followed by the settle time, after t1.
+// The loop over grid points, up to the transient of one point. After t1 each point runs the given
+// number of pin edges, each followed by the settle time.
 void loop_head(std::ostringstream& deck, const std::vector<std::pair<int, int>>& points, const TableGrid& grid,
                int edges, const std::string& settle) {
     deck << ".control\n"
