@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two reviews of the plan came before the design work. This table keeps each finding with the case that fails, what we changed, and the test or run that covers it now. A finding whose part is not built yet names the step of the order of work that brings it, and its open items stand in ``signoff/pending``.
+Two reviews of the plan came before the design work, and a review of release 1 followed it. These tables keep each finding with the case that fails, what we changed, and the test or run that covers it now. A finding whose part is not built yet names the step of the order of work that brings it, and its open items stand in ``signoff/pending``.
 
 First review
 ------------
@@ -141,6 +141,52 @@ These are the findings of the second round of the plan's review. Each names the 
      - The tap policy is stated per rail.
      - ``flow/tap_pitch.py`` checks each rail, counting the taps of both rows that share it. ``test_block`` runs it on the routed tiny block (widest gap 14.40 um on every rail) and compares each rail's widest gap with one computed again from the DEF. Its own cases are a gap of 15.36 um, one site past the pitch, first and last in the row (must fail), 14.88 um (must pass), and a checkerboard whose rows hold taps 28.8 um apart while every rail gets one each 14.4 um (must pass).
 
+Release 1 review
+----------------
+
+The release 1 review audited the tests landed since the core repairs and put a random draw of one-line mutations through the whole ``make check``. Each row is a place where a mistake could pass a figure that signoff does not judge, or where a reader took garbage. Every mistake named in a row was applied to a copy of the tree, and the test named beside it failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 28 30
+
+   * - repair
+     - failing case
+     - fix
+     - covered by
+   * - energy per edge
+     - signoff's arcs check compares only the sum of a pin's rise and fall energy. With ``supply_first`` and ``supply_second`` swapped in ``edge_tables``, culvert_inv_2 gave -188 and 198 fJ in place of 10.9 and -1.45 fJ, and every test passed.
+     - A second simulation of each edge of culvert_inv_2 from decks of its own, compared with the Liberty.
+     - ``test_edge_energy`` takes the leakage of each state from an operating point and the supply charge of each edge from its own transient and window, at the middle point (0.3294 ns, 129.6 fF). It gave 10.923 and -1.454 fJ against 10.900 and -1.452 fJ in the typical Liberty, inside the larger of 2 % and 0.2 fJ, and the edges must lie more than twice that apart (12.35 fJ). The edges swapped, and either edge doubled or halved, fail it.
+   * - settle check
+     - ``check_levels`` had no test. With its limit at half of VDD every unit test passed.
+     - ``check_levels`` is declared beside ``check_enable_levels``.
+     - ``test_characterize`` puts each of the start, middle and end levels 11 mV off its rail (passes) and 13 mV off (fails), on both sides of the rail, for both senses of arc at 1.2 V. The limit at half of VDD fails it.
+   * - three-state figures
+     - Only the rising enable energy was compared (25.1 and 24.8 fJ on the sheet, so a swap passed at 5 %), and nothing read the disable slews.
+     - Both enable energies and both disable slews are compared with second simulations, and each pair must differ by more than twice its tolerance.
+     - ``test_three_state_figures`` reads the typical Liberty at the middle point. The enable energies came out at 25.129 and 24.793 fJ against 25.133 and 24.784 fJ, held to 0.25 % because the two edges lie only 1.4 % apart. The disable slews came out at 0.0745 and 0.2425 ns against the same to 0.1 %, held to 5 %. The rise and fall tables swapped in a copy of the Liberty fail both comparisons.
+   * - drive study
+     - The test compared the estimate with its own copy of the slope deck. With the large load of culvert_ebufn_4 in ``benches/drivers.sp`` set to the small one, the test passed and signoff printed a resistance of 0 as a met stretch row.
+     - The estimate is compared with the resistances that the bench itself prints in ``make figures``.
+     - ``test_drive_estimate`` reads ``ebufn4_r_rise_kohm`` and ``ebufn4_r_fall_kohm`` from the bench's run at each corner. The estimate lies 1 % to 3 % under them (``doc/studies/drivers.rst``). With the large load set to the small one, in a copy run through ``signoff sim``, the bench printed 0 kOhm and the test failed at both corners. signoff still calls such a stretch ratio met, so this test is what catches it.
+   * - negative delays
+     - culvert_ebufn_4's disable ``cell_fall`` was negative over 35 of 49 entries at slow_1p08V_m40C (down to -0.329 ns), two enable ``cell_rise`` entries were negative at typ_1p20V_27C (down to -0.229 ns), and the datasheet printed -0.0252 ns without a word.
+     - The entries are physical: TE_B gates the PMOS enable devices directly, so on a slow ramp they switch before TE_B reaches 50 %. ``doc/spec.rst`` gives the cause, and a datasheet whose table holds a negative delay says what it means.
+     - ``test_negative_delays`` runs a second copy of the cell pulled to VSS through 20 kOhm, whose delay ends when Z has moved by 10 % of VDD, so it shares no current threshold with the characteriser. At the slowest slew it gave -0.738 ns where the Liberty has -0.329 ns, and +0.042 ns where the Liberty has +0.026 ns at the fastest. A deck of its own gave -0.229 ns for the typical enable entry. ``test_datasheet`` holds the datasheet's sentence.
+   * - number readers
+     - The Liberty reader's ``strtod`` took ``capacitance : nan;`` and ``cell_leakage_power : inf;``, and the datasheet printed "nan fF" and "inf nW". ``flow/pin_access.py`` skipped a garbled summary line of a second pin access run (``#stdCellPinNoAp = 1 (of 6)``) and passed on the first run's 0. The configuration reader took ``temp = nan`` and ``vdd = inf``, which TOML allows.
+     - One reader of plain decimals (``parse_plain_number``) serves the Liberty reader and the datasheet's figures, and refuses anything but a finite decimal. A summary line that ``flow/pin_access.py`` cannot read fails the report. The configuration reader refuses a corner number or a limit that is not finite.
+     - ``test_liberty`` refuses nan, inf, -inf, a hex float, 1e999, 1.5e, "1,5" and an empty value in ``capacitance`` and ``cell_leakage_power``, and nan, inf, a hex float, 1e999 and 1e-999 in a table. ``test_cdl`` holds ``parse_plain_number`` to these words and more, and ``test_datasheet`` refuses a hex float in a values file. ``test_block`` fails ``garbled_summary``, and ``test_config`` fails ``nan_temperature``, ``infinite_supply`` and ``spec_infinite_limit``.
+   * - mutation survivors
+     - The CDL count limit had no case at the limit (``> 100000`` changed to ``>= 100000`` passed). ``Grid::extent`` with ``!=`` turned ``==`` took the asking net as the holder of another net's node, so that net's contact pad was not counted, and no test or cell noticed.
+     - Cases at exactly the count limit and for the extent of a node that another net holds.
+     - ``test_cdl`` reads ``ng`` and ``m`` of 100000 and refuses 100001. ``test_grid`` holds the extent of a Metal1 and a poly node that B holds with a contact to B's pad whichever net asks, and an unowned node beside A's contact to A's pad only for A. Each mutation fails its test.
+   * - budget
+     - ``doc/budget.rst`` gave ``make library`` as 41 to 47 s for seven cells, before characterisation.
+     - Measured again on a clean clone.
+     - ``doc/budget.rst``
+
 Release 1 status
 ----------------
 
@@ -193,4 +239,4 @@ Each requirement of release 1 in the specification, with its state and the run t
      - met
      - spec row ebufn4_highz, 8.57 nA at typ_1p20V_27C and 1.86 nA at slow_1p08V_m40C
 
-``signoff run`` ends in SIGNOFF PASS, because no check fails. The rows of ``signoff/pending`` are project keys for the later releases and the missed aim, which signoff does not judge. No release is cut while they stand.
+At release 1 ``signoff run`` ended in SIGNOFF PASS, because no check failed and the rows of ``signoff/pending`` were project keys for the later releases and the missed aim, which signoff does not judge. The lock then gained the rows of the pass-mux study, whose bench comes with step 6, so the run now ends in SIGNOFF OPEN with those three rows failing and listed as ``culvert:spec:`` rows. No release is cut while any row stands.

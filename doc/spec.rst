@@ -261,7 +261,43 @@ Characterisation
 
 An arc is characterised only in the side states where the output depends on its pin. Data arcs of a three-state output run with the driver on. Each side state is first screened at the middle grid point and at the largest slew and load. States whose delays all lie within 5 % of each other's at both points form a group. Each group gets one full table, its rise tables from the member slowest on the rising output edge and its fall tables from the one slowest on the falling edge. A group is written with ``when`` unless it is the only arc of its pin. The S arcs of culvert_mux2_1 are split by sense, so timing analysis takes the path through the select inverter for setup and the direct one for hold.
 
-Enable and disable arcs are run in every side state in which the pin turns the driver on or off. The rise tables of an enable arc come from the states that leave the output at 1, and those of a disable arc from the states that held it at 0 (0 to Z), as Liberty reads them. Where several states give an edge, the one slowest at the middle grid point gives its tables. An enable arc has internal power from the supply charge of its edge. A disable arc has none, because its held output draws current from the source, not the supply. signoff simulates neither disable arcs nor the capacitance of a three-state output, so ``tests/glue/test_three_state_figures.py`` takes both, and the energy of an enable edge, another way on the extracted culvert_ebufn_4 and compares them with its datasheet.
+Enable and disable arcs are run in every side state in which the pin turns the driver on or off. The rise tables of an enable arc come from the states that leave the output at 1, and those of a disable arc from the states that held it at 0 (0 to Z), as Liberty reads them. Where several states give an edge, the one slowest at the middle grid point gives its tables. An enable arc has internal power from the supply charge of its edge. A disable arc has none, because its held output draws current from the source, not the supply. signoff simulates neither disable arcs nor the capacitance of a three-state output, and its arcs check compares only the sum of a pin's rise and fall energy. ``tests/glue/test_three_state_figures.py`` therefore takes the disable delays and slews, the output capacitance and the energy of each enable edge another way on the extracted culvert_ebufn_4 and compares them with its datasheet and its Liberty, and ``tests/glue/test_edge_energy.py`` does the same for the energy of each edge of culvert_inv_2. Each pair of edges must differ by more than twice its tolerance, so that a swap of the edges fails.
+
+Some three-state delays of culvert_ebufn_4 are negative, and they are physical. The disable ``cell_fall`` at slow_1p08V_m40C is negative from the 0.174 ns slew upwards (35 of 49 entries, down to -0.329 ns), and the enable ``cell_rise`` at typ_1p20V_27C is negative at 1 fF for the two slowest slews (-0.023 and -0.229 ns). Both edges are made by the PMOS enable devices, which TE_B gates directly with no stage between. At ss and -40 C the driver's current has fallen to a tenth while TE_B is still at 0.455 V, below 50 % of 1.08 V, so a slow ramp turns the driver off before the pin reaches 50 %. At tt and 27 C the PMOS turns on while TE_B is still above 50 %, and 1 fF lets Z reach 50 % first. ``tests/glue/test_negative_delays.py`` runs decks of its own. For the disable arc, two copies of the cell share one TE_B ramp, one held at VDD/2 as the characteriser holds it, and one pulled towards VSS through 20 kOhm with 1 fF, whose delay ends when Z has fallen by 10 % of VDD from its driven level. The pulled figure depends on the pull and on the move, so it is compared by sign only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - deck
+     - Liberty (ns)
+     - deck (ns)
+     - TE_B when the delay ends (V)
+   * - disable cell_fall, slow, 0.0186 ns
+     - held, current to a tenth
+     - 0.026
+     - 0.026
+     - 1.08
+   * - disable cell_fall, slow, 0.0186 ns
+     - pulled, Z down by 10 % of VDD
+     - 0.026
+     - 0.042
+     - 1.08
+   * - disable cell_fall, slow, 2.5074 ns
+     - held, current to a tenth
+     - -0.329
+     - -0.329
+     - 0.455
+   * - disable cell_fall, slow, 2.5074 ns
+     - pulled, Z down by 10 % of VDD
+     - -0.329
+     - -0.738
+     - 0.349
+   * - enable cell_rise, typ, 2.5074 ns, 1 fF
+     - Z from 0 by ``.ic``, 50 % to 50 %
+     - -0.229
+     - -0.229
+     - 0.666
 
 The fall energy of an inverting stage can be negative at the middle grid point, because the rising input returns charge to VDD through the PMOS gate capacitance. The rise and fall energies of a pin together are what the supplies give over a whole cycle.
 

@@ -20,6 +20,8 @@ def read(path):
                 key, value = match.group(1), int(match.group(2))
                 summary[key] = max(summary.get(key, value), value)
                 continue
+            if line.startswith(("#stdCellPinNoAp", "#stdCellPinCnt")):
+                raise ValueError(f"{path}:{number}: can't read '{line}'")
             if line.startswith("pin_access "):
                 match = POINT.match(line)
                 if not match:

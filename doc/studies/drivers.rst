@@ -302,7 +302,7 @@ We estimate the slope of culvert_ebufn_4 from the on current of each output stac
      - 2.399
      - 0.987
 
-The currents, estimates and slopes in this table come from the decks of ``tests/glue/test_drive_estimate.py``, run with pytest in ``build/venv`` on the same tree. Its slope deck places culvert_ebufn_4 at 10 and 100 fF behind the same 100 ps ramp and gives the testbench's figures to four digits.
+The currents and estimates in this table come from the on-current deck of ``tests/glue/test_drive_estimate.py``, run with pytest in ``build/venv`` on the same tree. The slopes are the resistances that the testbench prints as ``ebufn4_r_rise_kohm`` and ``ebufn4_r_fall_kohm`` in ``signoff sim signoff/culvert.toml drivers``, the same figures as in the tables above. The test reads them from ``build/signoff/culvert.sim.drivers/spec/drivers/CORNER/run.log``, so ``make figures`` must have run first.
 
 The estimate reads 1 % to 3 % below the slope at both corners. The test holds each edge within 6 %. The measured edges differ by 19 % (typical) and 17 % (slow), and the test also requires them to differ by more than twice its tolerance, so a factor of 2 or a swap of rise and fall fails it.
 

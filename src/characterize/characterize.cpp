@@ -211,20 +211,6 @@ std::vector<std::pair<int, int>> full_grid(const TableGrid& grid) {
 }
 
 // RESULTS
-// The output must stand within 1% of the supply of its rail at the start and at the end of each half,
-// or the half was too short for the load and its figures would be cut off.
-void check_levels(const PointResult& point, bool positive, double vdd, const std::string& label) {
-    const double start = positive ? 0 : vdd, middle = positive ? vdd : 0;
-    const double levels[] = {point.level_start, point.level_middle, point.level_end};
-    const double wanted[] = {start, middle, start};
-    const char* names[] = {"start", "middle", "end"};
-    for (int k = 0; k < 3; ++k)
-        if (std::fabs(levels[k] - wanted[k]) > 0.01 * vdd)
-            throw Error(label + ": at grid point (" + std::to_string(point.slew) + ", " + std::to_string(point.load) +
-                        ") the output stands at " + std::to_string(levels[k]) + " V at the " + names[k] +
-                        " of its window, not at " + std::to_string(wanted[k]) + " V");
-}
-
 std::map<std::string, bool> with_pin(std::map<std::string, bool> side, const std::string& pin, bool level) {
     side[pin] = level;
     return side;
@@ -356,7 +342,19 @@ int slowest_state(const std::vector<double>& delays, const std::vector<bool>& qu
     return slowest;
 }
 
-// THREE-STATE RUNS
+// RUN CHECKS
+void check_levels(const PointResult& point, bool positive, double vdd, const std::string& label) {
+    const double start = positive ? 0 : vdd, middle = positive ? vdd : 0;
+    const double levels[] = {point.level_start, point.level_middle, point.level_end};
+    const double wanted[] = {start, middle, start};
+    const char* names[] = {"start", "middle", "end"};
+    for (int k = 0; k < 3; ++k)
+        if (std::fabs(levels[k] - wanted[k]) > 0.01 * vdd)
+            throw Error(label + ": at grid point (" + std::to_string(point.slew) + ", " + std::to_string(point.load) +
+                        ") the output stands at " + std::to_string(levels[k]) + " V at the " + names[k] +
+                        " of its window, not at " + std::to_string(wanted[k]) + " V");
+}
+
 void check_enable_levels(const EnableResult& point, bool level, double vdd, const std::string& label) {
     const double start = level ? 0 : vdd, end = level ? vdd : 0;
     if (std::fabs(point.level_start - start) > 0.01 * vdd || std::fabs(point.level_end - end) > 0.01 * vdd)

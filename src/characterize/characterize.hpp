@@ -34,6 +34,10 @@ int drive_of(const std::string& cell);
 // The state with the largest delay among those that qualify; -1 where none does.
 int slowest_state(const std::vector<double>& delays, const std::vector<bool>& qualifies);
 
+// A data arc's output must stand within 1% of VDD of its rail at the start and the end of each half of
+// the run, or the half was too short for the load and its figures would be cut off.
+void check_levels(const PointResult& point, bool positive, double vdd, const std::string& label);
+
 // An enable run's output must start at the other rail and end at its level, within 1% of VDD.
 void check_enable_levels(const EnableResult& point, bool level, double vdd, const std::string& label);
 

@@ -1,6 +1,7 @@
 #include "characterize/config.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <set>
 
@@ -22,7 +23,10 @@ double number(const toml::table& table, const char* key, const std::string& path
     const toml::node* node = table.get(key);
     if (!node || !(node->is_floating_point() || node->is_integer()))
         throw Error(place(path, table) + "corner needs a number for " + key);
-    return node->value<double>().value();
+    const double value = node->value<double>().value();
+    if (!std::isfinite(value))
+        throw Error(place(path, *node) + "corner has " + key + " = " + std::to_string(value) + ", not a finite number");
+    return value;
 }
 
 void read_file(const std::string& path, const std::string& root, SignoffConfig& config, std::set<std::string>& seen) {
@@ -115,8 +119,9 @@ void read_file(const std::string& path, const std::string& root, SignoffConfig& 
             text("unit", row.unit, false);
             for (const char* key : {"min", "max"})
                 if (const toml::node* node = entry->get(key)) {
-                    if (!(node->is_floating_point() || node->is_integer()))
-                        throw Error(place(path, *node) + "spec " + row.name + " needs a number for " + key);
+                    if (!(node->is_floating_point() || node->is_integer()) ||
+                        !std::isfinite(node->value<double>().value()))
+                        throw Error(place(path, *node) + "spec " + row.name + " needs a finite number for " + key);
                     (std::string(key) == "min" ? row.min : row.max) = node->value<double>().value();
                     (std::string(key) == "min" ? row.has_min : row.has_max) = true;
                 }

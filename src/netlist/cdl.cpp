@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cctype>
-#include <charconv>
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -259,63 +258,6 @@ int Reader::count(const std::string& keyword, const std::string& text, int line)
 }
 
 }  // namespace
-
-// NUMBERS
-double parse_spice_number(const std::string& text) {
-    const char* begin = text.data();
-    const char* end = begin + text.size();
-
-    // Scan the mantissa and exponent here so "inf", "nan" and hex floats are refused.
-    const char* cursor = begin;
-    if (cursor < end && (*cursor == '+' || *cursor == '-'))
-        ++cursor;
-    int digits = 0;
-    while (cursor < end && std::isdigit(static_cast<unsigned char>(*cursor)))
-        ++cursor, ++digits;
-    if (cursor < end && *cursor == '.') {
-        ++cursor;
-        while (cursor < end && std::isdigit(static_cast<unsigned char>(*cursor)))
-            ++cursor, ++digits;
-    }
-    if (digits == 0)
-        throw Error("cannot read number \"" + text + "\"");
-    if (cursor < end && (*cursor == 'e' || *cursor == 'E')) {
-        const char* exponent = cursor + 1;
-        if (exponent < end && (*exponent == '+' || *exponent == '-'))
-            ++exponent;
-        if (exponent < end && std::isdigit(static_cast<unsigned char>(*exponent))) {
-            cursor = exponent;
-            while (cursor < end && std::isdigit(static_cast<unsigned char>(*cursor)))
-                ++cursor;
-        }
-    }
-
-    const char* number_begin = begin;
-    if (*number_begin == '+')
-        ++number_begin;
-    double value = 0;
-    const auto [stop, status] = std::from_chars(number_begin, cursor, value);
-    if (status != std::errc() || stop != cursor)
-        throw Error("cannot read number \"" + text + "\"");
-
-    const std::string suffix = lower_case(std::string(cursor, end));
-    if (suffix.empty())
-        return value;
-    if (suffix == "meg")
-        return value * 1e6;
-    if (suffix.size() == 1) {
-        switch (suffix[0]) {
-        case 'f': return value * 1e-15;
-        case 'p': return value * 1e-12;
-        case 'n': return value * 1e-9;
-        case 'u': return value * 1e-6;
-        case 'm': return value * 1e-3;
-        case 'k': return value * 1e3;
-        default: break;
-        }
-    }
-    throw Error("cannot read number \"" + text + "\"");
-}
 
 // DEVICES AND SUBCKTS
 bool Device::is_nmos() const {

@@ -45,7 +45,4 @@ struct Netlist {
 Netlist read_cdl(const std::string& path);
 Netlist parse_cdl(const std::string& text, const std::string& source_name);
 
-// A SPICE number with an optional scale suffix ("740.00n", "1.12u", "2e-6").
-double parse_spice_number(const std::string& text);
-
 }  // namespace culvert

@@ -233,13 +233,12 @@ std::vector<SpecValue> read_spec_values(const std::string& path) {
         value.row = fields[0];
         value.where = fields[1];
         value.unit = fields[3];
-        std::size_t used = 0;
         try {
-            value.value = std::stod(fields[2], &used);
-        } catch (const std::exception&) {
-            used = 0;
+            value.value = parse_plain_number(fields[2]);
+        } catch (const Error&) {
+            throw Error(where + "cannot read \"" + line + "\"");
         }
-        if (value.row.empty() || used == 0 || used != fields[2].size() || !std::isfinite(value.value))
+        if (value.row.empty())
             throw Error(where + "cannot read \"" + line + "\"");
         values.push_back(value);
     }
@@ -568,6 +567,13 @@ std::string datasheet_text(const DatasheetInputs& inputs) {
         out << list_table({"Arc", "Cell", "Delay rise (ns)", "Delay fall (ns)", "Slew rise (ns)", "Slew fall (ns)",
                            "Drive rise (kΩ)", "Drive fall (kΩ)", "Energy rise (fJ)", "Energy fall (fJ)"},
                           rows);
+        const bool negative = std::any_of(rows.begin(), rows.end(), [&](const std::vector<std::string>& row) {
+            return row[1] == name && (row[2].front() == '-' || row[3].front() == '-');
+        });
+        if (negative)
+            out << "\nA negative delay means that the output passes its threshold before the input reaches 50 %, "
+                   "which a slow input edge can give. The Characterisation section of the specification names the "
+                   "arcs of this library where that happens and the second simulation that shows it.\n";
     }
     return out.str();
 }

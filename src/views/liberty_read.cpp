@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cctype>
-#include <cerrno>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -282,12 +281,11 @@ std::vector<double> numbers(const std::string& text, const std::string& place) {
     auto flush = [&]() {
         if (word.empty())
             return;
-        errno = 0;
-        char* end = nullptr;
-        const double value = std::strtod(word.c_str(), &end);
-        if (end != word.c_str() + word.size() || errno == ERANGE)
-            throw Error(place + "'" + word + "' is not a number");
-        found.push_back(value);
+        try {
+            found.push_back(parse_plain_number(word));
+        } catch (const Error&) {
+            throw Error(place + "'" + word + "' is not a finite decimal number");
+        }
         word.clear();
     };
     for (const char c : text) {
@@ -465,12 +463,11 @@ std::string LibertyGroup::text_or(const std::string& name, const std::string& fa
 
 double LibertyGroup::number(const std::string& name) const {
     const std::string value = text(name);
-    errno = 0;
-    char* end = nullptr;
-    const double result = std::strtod(value.c_str(), &end);
-    if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE)
-        throw Error(place(attribute(name)->line) + ": " + name + " is not a number: \"" + value + "\"");
-    return result;
+    try {
+        return parse_plain_number(value);
+    } catch (const Error&) {
+        throw Error(place(attribute(name)->line) + ": " + name + " is not a finite decimal number: \"" + value + "\"");
+    }
 }
 
 const LibertyGroup* LibertyGroup::find(const std::string& type) const {

@@ -175,7 +175,7 @@ def test_pin_access_cases(name, code, off_track):
     assert re.search(rf"pins with an off-track access\s+{off_track}$", run.stdout, re.M)
 
 
-@pytest.mark.parametrize("name", ["garbled_line", "no_summary", "no_pin_lines", "missing"])
+@pytest.mark.parametrize("name", ["garbled_line", "garbled_summary", "no_summary", "no_pin_lines", "missing"])
 def test_pin_access_unreadable_log_fails(name):
     run = pin_access(PIN_CASES / f"{name}.txt")
     assert run.returncode == 2, run.stdout + run.stderr

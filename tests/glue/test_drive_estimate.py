@@ -16,8 +16,7 @@ CORNERS = {
     "typ_1p20V_27C": ("mos_tt", 1.20, 27),
     "slow_1p08V_m40C": ("mos_ss", 1.08, -40),
 }
-LOADS_FF = (10, 100)
-RAMP_NS = 0.1
+RUNS = REPO / "build/signoff/culvert.sim.drivers/spec/drivers"
 EDGES = ("rise", "fall")
 TOLERANCE = 0.06
 
@@ -47,27 +46,6 @@ print on_rise_ua on_fall_ua
 .end
 """
 
-SLOPE_DECK = """* culvert_ebufn_4: delay slope between two loads, enabled
-{header}
-va a 0 pwl(0 0 0.5n 0 {rise_end}n {{vdd}} 2.5n {{vdd}} {fall_end}n 0)
-xsmall a 0 z_small vdd 0 culvert_ebufn_4
-xlarge a 0 z_large vdd 0 culvert_ebufn_4
-csmall z_small 0 {small}f
-clarge z_large 0 {large}f
-.control
-set num_threads=1
-tran 1p 4.5n 0 1p
-meas tran rise_small trig v(a) val={half} rise=1 targ v(z_small) val={half} rise=1
-meas tran rise_large trig v(a) val={half} rise=1 targ v(z_large) val={half} rise=1
-meas tran fall_small trig v(a) val={half} fall=1 targ v(z_small) val={half} fall=1
-meas tran fall_large trig v(a) val={half} fall=1 targ v(z_large) val={half} fall=1
-let r_rise_kohm = (rise_large - rise_small) / {span}e-15 / 1e3
-let r_fall_kohm = (fall_large - fall_small) / {span}e-15 / 1e3
-print r_rise_kohm r_fall_kohm
-.endc
-.end
-"""
-
 # DECKS
 def header(corner):
     assert NETLIST.is_file(), f"{NETLIST} is missing, run make library"
@@ -84,46 +62,102 @@ def estimate(tmp_path, corner):
     return {edge: math.log(2) * 0.75 * vdd / current[f"on_{edge}_ua"] * 1e3 for edge in EDGES}
 
 
-def slope(tmp_path, corner):
-    vdd = CORNERS[corner][1]
-    small, large = LOADS_FF
-    deck = SLOPE_DECK.format(header=header(corner), half=vdd / 2, small=small, large=large, span=large - small,
-                             rise_end=0.5 + RAMP_NS, fall_end=2.5 + RAMP_NS)
-    measured = read_figures(simulate(tmp_path / "slope", "run.sp", deck), [f"r_{edge}_kohm" for edge in EDGES])
-    return {edge: measured[f"r_{edge}_kohm"] for edge in EDGES}
+# BENCH
+def bench_resistances(path):
+    assert path.is_file(), f"{path} is missing, run make figures"
+    figures = read_figures(path.read_text(), [f"ebufn4_r_{edge}_kohm" for edge in EDGES])
+    return {edge: figures[f"ebufn4_r_{edge}_kohm"] for edge in EDGES}
 
 
 # COMPARISON
-@pytest.mark.parametrize("corner", CORNERS)
-def test_estimate_matches_slope(tmp_path, corner):
-    estimated = estimate(tmp_path, corner)
-    measured = slope(tmp_path, corner)
-    for edge in EDGES:
-        assert estimated[edge] == pytest.approx(measured[edge], rel=TOLERANCE), (edge, estimated, measured)
+def drive_misses(estimated, bench):
+    misses = [f"{edge}: estimate {estimated[edge]:.4f} kOhm, bench {bench[edge]:.4f} kOhm"
+              for edge in EDGES if estimated[edge] != pytest.approx(bench[edge], rel=TOLERANCE)]
 
-    # The edges differ by more than twice the tolerance, so a swap of rise and fall fails above.
-    assert abs(measured["rise"] - measured["fall"]) > 2 * TOLERANCE * min(measured.values()), measured
+    # A swap of rise and fall fails above only while the edges lie more than twice the tolerance apart.
+    apart = abs(bench["rise"] - bench["fall"])
+    limit = 2 * TOLERANCE * min(bench.values())
+    if apart <= limit:
+        misses.append(f"the bench edges differ by {apart:.4f} kOhm, not more than {limit:.4f} kOhm")
+    return misses
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_estimate_matches_the_bench(tmp_path, corner):
+    bench = bench_resistances(RUNS / corner / "run.log")
+    misses = drive_misses(estimate(tmp_path, corner), bench)
+    assert not misses, "\n".join(misses)
 
 
 # SHORT CASES
-GOOD = "r_rise_kohm = 1.8186634444e+00\nr_fall_kohm = 1.5283826667e+00\n"
+# An excerpt of the typical run.log, with the kit's figures and the raw measures beside ours.
+GOOD = """ebufn4_rise_small_s =  9.055669e-11 targ=  6.405567e-10 trig=  5.500000e-10
+ebufn4_r_rise_kohm = 1.8186634444e+00
+ebufn4_r_fall_kohm = 1.5283826667e+00
+kit_ebufn4_r_rise_kohm = 1.4846466667e+00
+kit_ebufn4_r_fall_kohm = 1.0973555556e+00
+"""
+ESTIMATED = {"rise": 1.763, "fall": 1.493}
+BENCH = {"rise": 1.8186634444, "fall": 1.5283826667}
 
 
-def test_good_output_reads():
-    figures = read_figures(GOOD, ["r_rise_kohm", "r_fall_kohm"])
-    assert figures == {"r_rise_kohm": 1.8186634444, "r_fall_kohm": 1.5283826667}
+def log(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return path
+
+
+def test_good_output_reads(tmp_path):
+    assert bench_resistances(log(tmp_path, GOOD)) == BENCH
 
 
 @pytest.mark.parametrize("text, message", [
-    (GOOD.replace("1.5283826667e+00", "1.52838*&"), "garbled value of r_fall_kohm"),
-    (GOOD.replace("1.8186634444e+00", "nan"), "garbled value of r_rise_kohm"),
-    (GOOD.split("\n")[0], "printed no r_fall_kohm"),
-    ("", "printed no r_rise_kohm"),
-    (GOOD + GOOD, "printed r_rise_kohm 2 times"),
+    (GOOD.replace("1.5283826667e+00\n", "1.52838*&\n", 1), "garbled value of ebufn4_r_fall_kohm"),
+    (GOOD.replace("1.8186634444e+00", "nan"), "garbled value of ebufn4_r_rise_kohm"),
+    (GOOD.replace("ebufn4_r_fall_kohm = 1.5283826667e+00\n", ""), "printed no ebufn4_r_fall_kohm"),
+    ("", "printed no ebufn4_r_rise_kohm"),
+    (GOOD + GOOD, "printed ebufn4_r_rise_kohm 2 times"),
 ])
-def test_bad_output_fails(text, message):
+def test_bad_output_fails(tmp_path, text, message):
     with pytest.raises(AssertionError, match=message):
-        read_figures(text, ["r_rise_kohm", "r_fall_kohm"])
+        bench_resistances(log(tmp_path, text))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(AssertionError, match="run.log is missing, run make figures"):
+        bench_resistances(tmp_path / "run.log")
+
+
+def test_measured_figures_pass():
+    assert drive_misses(ESTIMATED, BENCH) == []
+
+
+@pytest.mark.parametrize("bench, missed", [
+    ({"rise": BENCH["fall"], "fall": BENCH["rise"]}, ["rise", "fall"]),
+    ({"rise": 2 * BENCH["rise"], "fall": BENCH["fall"]}, ["rise"]),
+    ({"rise": BENCH["rise"], "fall": BENCH["fall"] / 2}, ["fall"]),
+    ({"rise": 0.0, "fall": BENCH["fall"]}, ["rise"]),
+])
+def test_swap_factor_of_two_and_zero_fail(bench, missed):
+    misses = drive_misses(ESTIMATED, bench)
+    assert [miss.split(":")[0] for miss in misses] == missed, misses
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("sign", (1, -1))
+def test_just_past_the_tolerance_fails(edge, sign):
+    for factor, misses in ((0.99, 0), (1.01, 1)):
+        estimated = dict(BENCH, **{edge: BENCH[edge] * (1 + sign * factor * TOLERANCE)})
+        assert len(drive_misses(estimated, BENCH)) == misses, (edge, sign, factor)
+
+
+# The limit is twice the tolerance of the smaller edge, 0.12 kOhm here in either order.
+@pytest.mark.parametrize("low, high", [("rise", "fall"), ("fall", "rise")])
+def test_edges_too_close_fail(low, high):
+    close = {low: 1.0, high: 1.115}
+    assert drive_misses(close, close) == ["the bench edges differ by 0.1150 kOhm, not more than 0.1200 kOhm"]
+    apart = {low: 1.0, high: 1.125}
+    assert drive_misses(apart, apart) == []
 
 
 def test_ngspice_error_fails():

@@ -61,6 +61,31 @@ BOOST_AUTO_TEST_CASE(spice_numbers) {
     BOOST_CHECK_THROW(parse_spice_number("abc"), Error);
     BOOST_CHECK_THROW(parse_spice_number("1.2x"), Error);
     BOOST_CHECK_THROW(parse_spice_number("inf"), Error);
+    BOOST_CHECK_THROW(parse_spice_number("nan"), Error);
+    BOOST_CHECK_THROW(parse_spice_number("0x1p3"), Error);
+    BOOST_CHECK_THROW(parse_spice_number("1e999"), Error);
+}
+
+// Plain numbers take no scale suffix.
+BOOST_AUTO_TEST_CASE(plain_numbers) {
+    BOOST_TEST(parse_plain_number("-1.5e-3") == -1.5e-3);
+    BOOST_TEST(parse_plain_number("+.5") == 0.5);
+    BOOST_TEST(parse_plain_number("7.") == 7.0);
+    for (const std::string word : {"", "-", ".", "e3", "1.5n", "1e", "1e+", " 1", "1 ", "nan", "inf", "-inf",
+                                   "0x10", "1e999", "1e-999", "1.2.3"})
+        BOOST_TEST(holds(error_of([&] { parse_plain_number(word); }), "cannot read number"), "\"" << word << "\"");
+}
+
+// The counts ng and m go up to 100000 and no further.
+BOOST_AUTO_TEST_CASE(counts_up_to_their_limit) {
+    for (const std::string count : {"ng", "m"}) {
+        const std::string line = "MN0 x x x x sg13_lv_nmos w=100000u l=130n " + count + "=";
+        const Netlist netlist = parse_cdl(".SUBCKT a x\n" + line + "100000\n.ENDS\n", "limit.cdl");
+        BOOST_TEST((count == "ng" ? netlist.get("a").device("MN0").ng : netlist.get("a").device("MN0").m) == 100000);
+        const std::string past = error_of([&] { parse_cdl(".SUBCKT a x\n" + line + "100001\n.ENDS\n", "past.cdl"); });
+        BOOST_TEST(holds(past, "past.cdl:2: "), past);
+        BOOST_TEST(holds(past, count + "=100001 is not a positive whole number"), past);
+    }
 }
 
 BOOST_AUTO_TEST_CASE(garbled_lines_fail) {

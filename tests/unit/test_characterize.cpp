@@ -3,6 +3,7 @@
 
 #include "support.hpp"
 
+#include <cmath>
 #include <string>
 
 #include "characterize/characterize.hpp"
@@ -55,6 +56,33 @@ BOOST_AUTO_TEST_CASE(slowest_state_in_both_orders) {
     BOOST_TEST(slowest_state({1e-10}, {false}) == -1);
     BOOST_TEST(slowest_state({}, {}) == -1);
     BOOST_TEST(holds(error_of([] { slowest_state({1e-10}, {true, true}); }), "1 delays for 2 states"));
+}
+
+// A positive arc's output stands at 0 V, then 1.2 V, then 0 V again. 11 mV off passes and 13 mV fails,
+// on either side of the rail, at the start, the middle and the end of the run.
+BOOST_AUTO_TEST_CASE(arc_levels_within_one_percent) {
+    const char* names[] = {"start", "middle", "end"};
+    for (bool positive : {true, false}) {
+        const double low = positive ? 0 : 1.2, high = positive ? 1.2 : 0;
+        for (int k = 0; k < 3; ++k)
+            for (double off : {0.011, -0.011, 0.013, -0.013}) {
+                PointResult point;
+                point.level_start = low;
+                point.level_middle = high;
+                point.level_end = low;
+                (k == 0 ? point.level_start : k == 1 ? point.level_middle : point.level_end) += off;
+                if (std::fabs(off) < 0.012) {
+                    check_levels(point, positive, 1.2, "run");
+                    continue;
+                }
+                const std::string error = error_of([&] { check_levels(point, positive, 1.2, "run"); });
+                BOOST_TEST(holds(error, std::string("at the ") + names[k] + " of its window"), error);
+            }
+    }
+
+    PointResult point;
+    point.level_middle = 1.2;
+    BOOST_TEST(holds(error_of([&] { check_levels(point, false, 1.2, "run"); }), "not at 1.200000 V"));
 }
 
 // 1% of 1.2 V is 12 mV: 11 mV off the rail passes, 13 mV fails, at either end.

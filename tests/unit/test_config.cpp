@@ -45,6 +45,8 @@ BOOST_AUTO_TEST_CASE(bad_configurations_fail) {
     BOOST_TEST(holds(error_of([] { read_case("redefined.toml"); }), "corner cold is defined twice"));
     BOOST_TEST(holds(error_of([] { read_case("garbled.toml"); }), "garbled.toml:4"));
     BOOST_TEST(holds(error_of([] { read_case("no_process.toml"); }), "has no process"));
+    BOOST_TEST(holds(error_of([] { read_case("nan_temperature.toml"); }), "nan_temperature.toml:5: corner has temp"));
+    BOOST_TEST(holds(error_of([] { read_case("infinite_supply.toml"); }), "infinite_supply.toml:4: corner has vdd"));
     BOOST_TEST(holds(error_of([] { read_case("missing_include.toml"); }), "absent.toml"));
     BOOST_TEST(holds(error_of([] { read_case("two_typical.toml").typical(); }), "more than one tt corner"));
     BOOST_TEST(holds(error_of([] { read_case("corners.toml"); }), "list no cells"));
@@ -70,5 +72,6 @@ BOOST_AUTO_TEST_CASE(spec_rows_are_read) {
 
 BOOST_AUTO_TEST_CASE(broken_spec_rows_fail) {
     BOOST_TEST(holds(error_of([] { read_case("spec_without_figure.toml"); }), "a spec row without figure"));
-    BOOST_TEST(holds(error_of([] { read_case("spec_text_limit.toml"); }), "needs a number for max"));
+    BOOST_TEST(holds(error_of([] { read_case("spec_text_limit.toml"); }), "needs a finite number for max"));
+    BOOST_TEST(holds(error_of([] { read_case("spec_infinite_limit.toml"); }), "needs a finite number for max"));
 }

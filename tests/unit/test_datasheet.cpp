@@ -183,6 +183,7 @@ BOOST_AUTO_TEST_CASE(broken_values_files_fail) {
     const std::string cases = source_path("tests/cases/datasheet/");
     BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_old_header.csv"); }), ":1: the header is not"));
     BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_garbled.csv"); }), ":2: cannot read"));
+    BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_hex.csv"); }), ":3: cannot read"));
     BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_short.csv"); }), ":2: has 4 fields, not 5"));
     BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_empty.csv"); }), "is empty"));
     BOOST_TEST(holds(error_of([&] { read_spec_values(cases + "values_missing.csv"); }), "values_missing.csv"));
@@ -221,6 +222,23 @@ BOOST_AUTO_TEST_CASE(three_state_page) {
                text);
     BOOST_TEST(holds(text, "     - slow_1p08V_m40C temp=125\n     - 1.86 nA\n"), text);
 
+    BOOST_TEST(!holds(text, "negative delay"), text);
+
     pages.inputs.values.clear();
     BOOST_TEST(holds(error_of([&] { pages.page("culvert_ebufn_4"); }), "spec row ebufn4_highz of culvert_ebufn_4 has no figure"));
+}
+
+// A negative delay at the middle point of the slow corner's disable arc gets its sentence.
+BOOST_AUTO_TEST_CASE(negative_delay_is_explained) {
+    Pages pages;
+    pages.inputs.specs.clear();
+    std::string text = read_text(kCases + "culvert_slow_1p08V_m40C.lib", "the case library");
+    const std::string row = "\"0.07794, 0.07794, 0.07794, 0.07794, 0.07794, 0.07794, 0.07794\"";
+    BOOST_REQUIRE(text.find(row) != std::string::npos);
+    text.replace(text.find(row), row.size(), "\"-0.02, -0.02, -0.02, -0.02, -0.02, -0.02, -0.02\"");
+    pages.slow = parse_liberty(text, "negative.lib");
+    const std::string page = pages.page("culvert_ebufn_4");
+    BOOST_TEST(holds(page, "     - culvert_ebufn_4\n     - -0.0200\n"), page);
+    BOOST_TEST(holds(page, "A negative delay means that the output passes its threshold before the input reaches 50 %"), page);
+    BOOST_TEST(!holds(pages.page("culvert_inv_2"), "negative delay"));
 }

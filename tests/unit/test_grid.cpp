@@ -99,6 +99,36 @@ BOOST_FIXTURE_TEST_CASE(pad_beside_a_contact_of_another_net_is_refused, Probe) {
     BOOST_TEST(grid.free(grid.index(1, 4, Layer::Pad), a));
 }
 
+// EXTENTS
+// A node that another net holds with a contact is as wide as that contact's pad, whichever net asks.
+BOOST_FIXTURE_TEST_CASE(extent_of_a_node_held_by_another_net, Probe) {
+    Grid grid(cell, tech);
+    const int a = grid.net_id("A"), b = grid.net_id("B");
+    const Coord y = cell.grid.row_y(6);
+    const int metal = grid.index(1, 6, Layer::Metal1), poly = grid.index(1, 6, Layer::Poly);
+    const Interval wire = grid.extent(metal, b);
+    grid.claim(grid.index(1, 6, Layer::Cont), b);
+    grid.claim(metal, b);
+    grid.claim(poly, b);
+
+    const Interval pad = grid.extent(metal, b);
+    BOOST_TEST(wire.hi - y == tech.rule("M1_a") / 2);
+    BOOST_TEST(pad.hi - y > wire.hi - y);
+    BOOST_TEST(pad.lo == 2 * y - pad.hi);
+    for (int net : {a, kNoNet}) {
+        BOOST_TEST(grid.extent(metal, net).lo == pad.lo);
+        BOOST_TEST(grid.extent(metal, net).hi == pad.hi);
+        BOOST_TEST(grid.extent(poly, net).hi == grid.extent(poly, b).hi);
+    }
+    BOOST_TEST(grid.extent(poly, a).hi - y > tech.rule("Gat_a") / 2);
+
+    // An unowned node beside A's own contact takes A's pad when A asks, and a plain wire for B.
+    grid.claim(grid.index(1, 4, Layer::Cont), a);
+    const int free_metal = grid.index(1, 4, Layer::Metal1);
+    BOOST_TEST(grid.extent(free_metal, a).hi - cell.grid.row_y(4) == pad.hi - y);
+    BOOST_TEST(grid.extent(free_metal, b).hi - cell.grid.row_y(4) == wire.hi - y);
+}
+
 // SPACING WITHIN A COLUMN
 // The NMOS strap of Y ends exactly M1.b below a wire on track 4, then one grid step closer.
 BOOST_FIXTURE_TEST_CASE(strap_at_its_spacing_and_one_step_closer, Probe) {

@@ -195,7 +195,7 @@ BOOST_AUTO_TEST_CASE(wrong_number_of_values_fails) {
 
     text = kSmall;
     text.replace(text.find("4.0, 8.0"), 8, "4.0, 8.O");
-    BOOST_TEST(holds(error_of([&] { parse_liberty(text, "letter.lib"); }), "letter.lib:17: '8.O' is not a number"));
+    BOOST_TEST(holds(error_of([&] { parse_liberty(text, "letter.lib"); }), "letter.lib:17: '8.O' is not a finite decimal number"));
 
     text = kSmall;
     text.replace(text.find("cell_rise (delay_3x3)"), 21, "cell_rise (delay_4x4)");
@@ -204,6 +204,29 @@ BOOST_AUTO_TEST_CASE(wrong_number_of_values_fails) {
     text = kSmall;
     text.replace(text.find("\"0.01, 0.02, 0.04\""), 18, "\"0.01, 0.04, 0.02\"");
     BOOST_TEST(holds(error_of([&] { parse_liberty(text, "order.lib"); }), "order.lib:9: index_2 must rise"));
+}
+
+// Each word must be a finite plain decimal, or the datasheet would print "nan fF" or "inf nW".
+BOOST_AUTO_TEST_CASE(words_that_are_no_finite_decimal_fail) {
+    const std::string cell = "  cell (small_inv) {\n";
+    for (const std::string name : {"cell_leakage_power", "capacitance"})
+        for (const std::string word : {"nan", "inf", "-inf", "0x1p3", "1e999", "1.5e", "\"1,5\"", "\"\""}) {
+            std::string text = kSmall;
+            text.insert(text.find(cell) + cell.size(), "    " + name + " : " + word + ";\n");
+            const LibertyGroup library = parse_liberty(text, "word.lib");
+            const std::string error = error_of([&] { liberty_cell(library, "small_inv").number(name); });
+            BOOST_TEST(holds(error, "word.lib:12: " + name + " is not a finite decimal number"), word << ": " << error);
+        }
+    for (const std::string word : {"nan", "inf", "0x1p3", "1e999", "1e-999"}) {
+        std::string text = kSmall;
+        text.replace(text.find("4.0, 8.0"), 8, "4.0, " + word);
+        const std::string error = error_of([&] { parse_liberty(text, "table.lib"); });
+        BOOST_TEST(holds(error, "table.lib:17: '" + word + "' is not a finite decimal number"), error);
+    }
+
+    std::string text = kSmall;
+    text.insert(text.find(cell) + cell.size(), "    area : -1.5e+1;\n");
+    BOOST_TEST(liberty_cell(parse_liberty(text, "area.lib"), "small_inv").number("area") == -15.0);
 }
 
 // TABLES
