@@ -14,7 +14,7 @@ These times replace the estimates of the budget table in the plan for the parts 
      - 41 s, 42 s
      - 19 s, 19 s
      - 6 min with the packages
-   * - ``make library`` from an empty folder (tools and seven cells)
+   * - ``make library`` from an empty folder (tools and seven cells, before characterisation)
      - 41 s, 47 s
      - 20 s, 20 s
      - 1 min for cells and LEF
@@ -62,6 +62,29 @@ The whole of ``.ci/run``, on a clean clone of commit 84a9e0f (nine cells and fou
 With the routed tiny block, ``.ci/run`` on a clean clone of commit 083f224 with an empty HOME, held to two cores, took 333 s, and 327 s at commit 15f2a63, where the block's core was wider. Both are far inside the 60 minute limit. ``make block`` is about 20 s of that (next section), and the routed check added 21 s to ``signoff run``, which it runs beside the other checks.
 
 Earlier runs for comparison: 155 s on two cores and 67 s on eight at commit f686fcf (seven cells, one fault), and 36 s on eight cores at commit 59e974b, before characterisation.
+
+Library build with characterisation
+-----------------------------------
+
+The table above predates characterisation. We measured ``make library`` again on 2026-12-20, in a fresh clone of commit 2587026 (nine cells, Liberty at both CI corners, Verilog, the five benches of ``make figures`` and the datasheets), after ``make clean``. Each line is one run on the CI machine kind with nothing else running, held to two cores with ``taskset -c 0,1`` and ``JOBS=2``, or on all eight cores with ``JOBS=8``. The characterisation time is the one that ``culvert characterize`` prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 2 cores
+     - 8 cores
+   * - ``make library`` from an empty folder
+     - 348 s
+     - 147 s
+   * - characterisation within it
+     - 200 s
+     - 79 s
+   * - ``make tools`` from an empty folder
+     - 107 s
+     -
+
+Characterisation took 200 s where the same nine cells took 97 s at commit 84a9e0f. On the same machine and day, ``culvert characterize --only`` held to two cores took 8.6 s for culvert_inv_2 and 77.8 s for culvert_mux2_1, against 4.9 s and 47.8 s in the table below, so this machine ran the same work 1.6 to 1.8 times slower than the one of the earlier runs. The compile took 107 s where it took 41 s at commit 44e277a, which also had no characteriser, Liberty, Verilog or datasheet writer yet. The times of different days are therefore not comparable line by line. A first run of the same ``make library`` held to two cores, while ``.ci/run`` held the other six, took 398 s with 219 s of characterisation. That ``.ci/run`` took 449 s on six cores and ended in SIGNOFF OPEN, with only the three pass-mux rows of the lock open.
 
 Characterisation
 ----------------
