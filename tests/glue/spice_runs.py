@@ -25,6 +25,17 @@ def read_figures(text, names):
     return figures
 
 
+# A wrdata file: rows of floats, each with exactly the given number of columns.
+def read_columns(path, count):
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        assert len(fields) == count, f"{path}: cannot read {line!r}"
+        rows.append([float(field) for field in fields])
+    assert rows, f"{path} is empty"
+    return rows
+
+
 def check_run(run):
     output = run.stdout + run.stderr
     assert run.returncode == 0, output

@@ -2,7 +2,7 @@ import pytest
 
 from layout_facts import REPO
 from liberty_tables import arc_table
-from spice_runs import pdk_root, simulate
+from spice_runs import pdk_root, read_columns, simulate
 
 CELL = "culvert_ebufn_4"
 SLOW = {"name": "slow_1p08V_m40C", "section": "mos_ss", "temp": -40, "vdd": 1.08}
@@ -68,14 +68,10 @@ def liberty_entry(corner, name, timing_type, slew_ns, library=None):
 
 
 # WAVEFORMS
+# wrdata writes a time column before every vector.
 def waveforms(path, names):
-    rows = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        assert len(fields) == 2 * len(names), f"{path}: cannot read {line!r}"
-        rows.append({"time": float(fields[0]), **{name: float(fields[2 * k + 1]) for k, name in enumerate(names)}})
-    assert rows, f"{path} is empty"
-    return rows
+    return [{"time": row[0], **{name: row[2 * k + 1] for k, name in enumerate(names)}}
+            for row in read_columns(path, 2 * len(names))]
 
 
 def crossing(rows, name, level, falling):

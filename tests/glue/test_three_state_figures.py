@@ -4,7 +4,7 @@ import pytest
 
 from layout_facts import REPO
 from liberty_tables import arc_table
-from spice_runs import NUMBER, pdk_root, simulate
+from spice_runs import NUMBER, pdk_root, read_columns, simulate
 
 # signoff simulates neither the disable arcs, nor the capacitance of a three-state output, nor the
 # energy of an enable edge. These decks take each of them another way on the extracted culvert_ebufn_4
@@ -135,13 +135,7 @@ def measured(text, name):
 
 
 def columns(path):
-    rows = []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        assert len(fields) == 4, f"{path}: cannot read {line!r}"
-        rows.append([float(field) for field in fields])
-    assert rows, f"{path} is empty"
-    return rows
+    return read_columns(path, 4)
 
 
 def release_delay(rows):
