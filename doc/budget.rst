@@ -90,6 +90,8 @@ With the eleven cells of step 5 so far (culvert_mux2_4 and culvert_einvn_8 added
 
 ``.ci/run`` on a clean clone of commit 557833a with an empty HOME took 1019 s on eight cores, while a ``make library JOBS=5`` of the next change ran beside it for most of that time, so it is an upper bound. The enable decks of that next change run 1.9 ns longer for the parking phase. Its ``make library`` took 536 s with ``JOBS=5`` (453 s of characterisation), beside that ``.ci/run``. ``.ci/run`` on a clean clone of that change, commit d7c1385, with an empty HOME and nothing else running, took 752 s on eight cores, with 282 s of characterisation and 172 s for the faults check.
 
+With all twelve cells of step 5 (culvert_mux4_1 added), ``make library JOBS=8`` after the tools were built took 450 s on eight cores, of which ``culvert characterize`` printed 354 s for 240 ngspice runs. A unit test build ran beside it for under a minute. culvert_mux4_1 brings 166 of the runs, most of them short screening runs of its select arcs, so the total grew less than the count. The longest runs are still the full arcs of culvert_einvn_8 (99 s at the typical corner in this run). ``signoff run signoff/culvert.toml --only faults`` on that build took 120 s for the four faults.
+
 Characterisation
 ----------------
 
@@ -133,7 +135,7 @@ Characterisation
 
 A full 7 x 7 arc of culvert_mux2_1 takes about 10 s on one core and one of culvert_inv_2 about 5 s. The A arc of culvert_ebufn_4 takes about 19 s, because its load index goes to 1.2 pF and the settle time grows with the load. An enable run takes about 10 s and a disable run under 2 s, because it runs only the seven slews with no load. All cores help less than the count suggests, because the screens must finish before the grouped arcs start, and the last arcs of the second phase run alone.
 
-The plan budgets 15 minutes on 2 cores for the release 2 cells at two corners, from about 50 full arcs after screening at 32 s each. At the 10 s that our mux arcs take, 50 arcs need about 500 s of one core, or about 4 minutes on two, and twice that if the wider cells' arcs take twice as long. Screens add under 1 s each. So the budget holds with room to spare, as far as these cells can tell. The group count of mux4_1 is measured when it is built.
+The plan budgets 15 minutes on 2 cores for the release 2 cells at two corners, from about 50 full arcs after screening at 32 s each. At the 10 s that our mux arcs take, 50 arcs need about 500 s of one core, or about 4 minutes on two, and twice that if the wider cells' arcs take twice as long. Screens add under 1 s each. So the budget holds with room to spare, as far as these cells can tell. culvert_mux4_1, now built, has six when groups on its select arcs (four on S0 and two on S1) and none on its data arcs.
 
 Fault runs
 ----------

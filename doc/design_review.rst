@@ -278,7 +278,7 @@ Findings R19 to R22 come from the layout study of the third review. The generato
 Step 5 cells
 ------------
 
-culvert_einvn_8 and culvert_mux2_4 are built and in the tiny block. culvert_mux4_1 is not. The figures are from ``make library`` and ``signoff run signoff/culvert.toml`` on this tree.
+culvert_einvn_8, culvert_mux2_4 and culvert_mux4_1 are built and in the tiny block. The figures are from ``make library`` and ``signoff run signoff/culvert.toml`` on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +290,8 @@ culvert_einvn_8 and culvert_mux2_4 are built and in the tiny block. culvert_mux4
      - covered by
    * - R17
      - sg13g2_mux4_1 is never measured after extraction, and at our slow corner nothing compares our muxes with the kit's.
-     - ``benches/muxes.sp`` (bench ``muxes``) puts culvert_mux2_1 and culvert_mux2_4 beside sg13g2_mux2_1 and sg13g2_mux2_2 at both CI corners, with stretch rows for culvert_mux2_4's resistance times area.
-     - ``signoff run`` spec prints the rows (0.752 and 0.919 at typ_1p20V_27C, 0.726 and 0.894 at slow_1p08V_m40C, aim at most 1), and ``doc/studies/muxes.rst`` has the tables. culvert_mux4_1 and sg13g2_mux4_1 are not in the deck yet, and ``brief:study:muxes`` stands in ``signoff/pending``.
+     - ``benches/muxes.sp`` (bench ``muxes``) puts culvert_mux2_1, culvert_mux2_4 and culvert_mux4_1 beside sg13g2_mux2_1, sg13g2_mux2_2 and sg13g2_mux4_1 at both CI corners, with stretch rows for culvert_mux2_4's resistance times area and culvert_mux4_1's slowest data delay and area. ``benches/mux_leakage.sp`` (bench ``mux_leakage``) gives the state leakage of all six at 125 C.
+     - ``signoff run`` spec prints the rows, and ``doc/studies/muxes.rst`` has the tables. culvert_mux4_1's slowest data delay is 0.904 (typ_1p20V_27C) and 0.895 (slow_1p08V_m40C) of the kit's, aim met. Its area is 1.52 of the kit's against the aim of 1.2, listed as ``brief:aim:mux41_area``.
    * - culvert_einvn_8
      - None. The cell is new: four output units, 18 sites.
      - ``einvn8_highz``, a spec row of our own, holds the off current to 50 nA at 125 C.
@@ -301,9 +301,14 @@ culvert_einvn_8 and culvert_mux2_4 are built and in the tiny block. culvert_mux4
      - The enable deck now drives the output to its level, turns the driver off at 0.1 ns, parks the output at the other rail through a switch from 0.2 to 1.7 ns and turns the driver on at 2 ns. The second simulations of the enable energy and of the negative enable delay park the output the same way.
      - ``signoff run`` arcs passes on every item. The entry came out at 78.99 ps against signoff's 75.83 ps (4.2 %, allowed 5 %). ``test_deck`` holds the parking phase and the measures that start at 1.8 ns, and ``test_three_state_figures`` and ``test_negative_delays`` pass with the parked decks.
    * - culvert_mux4_1
-     - Two stack-mux stages in 29 columns did not route on poly and Metal1: S1 was still unrouted after 50 rip-up passes, and also at 31, 35 and 41 columns. Each of the three blocks would have to let two more nets pass, and none can.
-     - Not built. The router needs Metal2 for this cell, which the plan allows in this cell only.
-     - ``brief:cell:culvert_mux4_1`` in ``signoff/pending``
+     - Two stack-mux stages in 29 columns did not route on poly and Metal1: S1 was still unrouted after 50 rip-up passes, and also at 31, 35 and 41 columns. The placement of the landed cell, a stack pair on S0, transmission gates on S1 and an output inverter in 31 columns, did not route on poly and Metal1 either (LOW unrouted), nor with route hints and contact tracks in 800 random trials.
+     - The router gained Metal2 and Via1. A ``metal2`` line names the tracks on which Metal2 may run, horizontally only. A Via1 node carries the Metal1 pad of a pin, so two vias on neighbouring tracks are refused. The compactor keeps M2.b and V1.b, and the LEF writes the Metal2 of other nets as OBS. culvert_mux4_1 uses tracks 9 and 10 and is 24 sites.
+     - ``test_metal2`` (the line, the grid's tracks and prices, neighbouring vias refused and wires allowed, M2.b and V1.b just under the limit, a rule file without Mn_b, every Via1 of culvert_mux4_1 enclosed, its Metal2 on its tracks and in OBS). ``signoff run`` drc, lvs, abutment and the routed block on the cell.
+
+   * - one-page datasheet
+     - culvert_mux4_1's datasheet came out at 81 lines from the title down, over the page of 72, with seven pins, twelve arc rows and three study rows.
+     - The limits (max load, max slew) close the pin table instead of a table of their own, and the arcs that every column takes without when share one note. The study rows' descriptions fit one line each.
+     - ``culvert datasheet`` refuses a sheet over the page, so ``make library`` fails on one. ``test_datasheet`` holds the three tables of the synthetic page. culvert_mux4_1's sheet is 72 lines from the title down.
 
 Release 1 status
 ----------------

@@ -154,7 +154,9 @@ The bands moved from the plan's first values (NMOS from 0.36, PMOS up to 4.64) t
 Routing grid
 ~~~~~~~~~~~~
 
-Columns alternate between diffusion and gate columns. The router works on GatPoly, Metal1, poly contacts and pin pads. Poly runs only in gate columns and, across the channel, in diffusion columns. Poly contacts sit on channel tracks of gate columns. Tracks 1 and 11 carry only straps into their own rail. Metal2 is not used in the cells of this release.
+Columns alternate between diffusion and gate columns. The router works on GatPoly, Metal1, poly contacts and pin pads. Poly runs only in gate columns and, across the channel, in diffusion columns. Poly contacts sit on channel tracks of gate columns. Tracks 1 and 11 carry only straps into their own rail.
+
+A cell whose ``.sym`` has a ``metal2`` line may also run horizontal Metal2 on the signal tracks that the line names, with a Via1 down to Metal1 at any node. Metal2 is an obstruction to the block router, so a Via1 costs six Metal1 steps on each side and a Metal2 step 1.4 of one, and Metal2 never runs vertically. A Via1 has a Metal1 pad of a pin's size (0.32 x 0.29 um), so two vias on neighbouring tracks of one column are refused under M1.b, while two Metal2 wires there stand 0.22 um apart (M2.b 0.21 um). The Metal2 of nets that are not pins goes into the LEF as OBS. Only culvert_mux4_1 uses Metal2, on tracks 9 and 10.
 
 Cell sources
 ~~~~~~~~~~~~
@@ -165,15 +167,15 @@ Each cell has a CDL schematic and a ``.sym`` placement in ``cells/NAME/``. The g
 - an NMOS body other than VSS or a PMOS body other than VDD, because the taps tie the substrate and the NWell to the rails
 - a finger width (``w`` over ``ng``) off the 5 nm grid
 - a port without a direction in ``*.PININFO``
-- ``metal2 yes`` in a ``.sym`` file
+- a ``metal2`` line that names no whole track numbers, a track twice or a track outside the signal tracks 2 to 10
 - two devices on one gate column, a diffusion column that would join two nets, two pins on one column, or a port without a pin column
 - a ``contacts`` line whose column holds no contacted diffusion in its band, names a track outside the band, or names a track that a finger beside the column cannot hold
-- a ``bridge`` line off tracks 4 and 6 or without gates of one net on both sides, and a ``route`` line for a net the schematic lacks or off the channel tracks
+- a ``bridge`` line off tracks 4 and 6 or without gates of one net on both sides, and a ``route`` line for a net the schematic lacks, on poly or Metal1 off the channel tracks, or on Metal2 off the tracks of the ``metal2`` line
 
 Three entries trade a wire for cell width where the router cannot find the trade itself.
 
 - ``contacts COLUMN BAND TRACKS`` puts the contacts of a diffusion column on the named Metal1 tracks only. A rail column's strap then ends at its last contact, so a net can run along the inner edge of the band (track 3 in the NMOS band, track 7 in the PMOS band) across it. The finger beside the column must reach past each contact by Cnt.c, so a contact on track 2 or 10 needs a finger of at least 0.51 um, and one on track 3 or 9 at least 0.93 um.
-- ``route NET LAYER TRACK`` names the channel track and layer (``poly`` or ``metal1``) that a net prefers. The router prices every horizontal step of the net elsewhere, on either layer. The hint is met when the net's run on that layer between its first and last terminal there lies on the track, and a cell whose hint is not met stops with the net and the hint. A drain column that links the bands is vertical, so it does not count against a hint.
+- ``route NET LAYER TRACK`` names the track and layer that a net prefers, a channel track for ``poly`` or ``metal1`` and a track of the ``metal2`` line for ``metal2``. The router prices every horizontal step of the net elsewhere, on either layer. The hint is met when the net's run on that layer between its first and last terminal there lies on the track, and a cell whose hint is not met stops with the net and the hint. A drain column that links the bands is vertical, so it does not count against a hint.
 - ``bridge COLUMN TRACK`` places a poly contact on a diffusion column in the channel, on track 4 for NMOS gates and track 6 for PMOS gates, and joins the split gates on either side with one poly bar as tall as the contact's pad, so two enable gates around a rail column share one pad.
 
 The router also prices cell width. A vertical Metal1 step in a diffusion column that has no contact in either band costs more than a detour of four tracks, because the compactor would have to open that column from the rule pitch. A poly run along a channel track past such a column is not priced. Two gates that share an uncontacted column with nothing else in it then sit 0.31 um apart (Gat.a plus Gat.b), and two around a contacted column 0.51 um apart (Cnt.f on both sides).
@@ -223,6 +225,10 @@ A cell is named ``culvert_FUNCTION_DRIVE``. Pin names follow the kit, so that a 
      - A0, A1, S, X
      - X = S ? A1 : A0
      - select inverter 0.74 / 1.30, each branch two gated stacks of 0.98 / 1.82, output inverter 4 x 0.98 / 4 x 1.82
+   * - culvert_mux4_1
+     - A0, A1, A2, A3, S0, S1, X
+     - X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)
+     - two select inverters 0.64 / 1.00, four gated stacks of 0.74 / 1.30, transmission gates 0.74 / 1.30, output inverter 0.98 / 1.82
    * - culvert_tiehi
      - L_HI
      - L_HI = 1
@@ -255,6 +261,8 @@ culvert_einvn_8 has the output units of culvert_ebufn_4 without its data inverte
 The Z pin sits on the second Z column, on track 3, whose position lies within 0.055 um of a Metal2 track. On the middle Z column the pin is pushed 0.24 um, and the cell becomes 19 sites.
 
 culvert_mux2_4 is 17 sites (8.16 um). Each branch is ``rail | select | x | data | X_N | data | x | select | rail``, two stacks in parallel with the data devices at X_N, and the two branches share a rail column. X_N passes the rail columns on tracks 3 and 7, whose contacts stop on track 2 and on tracks 8 to 10, and links its bands in the last rail column before the output inverter. Route hints put S_N on Metal1 track 4, X_N on poly track 5 and X on Metal1 track 5.
+
+culvert_mux4_1 is 24 sites (11.52 um). From left to right it places the S0 inverter, the A0 and A1 stacks onto LOW, the A2 and A3 stacks onto HIGH, the S1 inverter, an empty gate column, the transmission gates on S1 with XB between them, an empty gate column and the output inverter. A stack pair is ``rail | data | x | select | LOW | select | x | data | rail``, and the stacks and both inverters share their rail columns, so the select gates of each pair are split with S0 in one band and S0_N in the other, and so are the transmission gates with S1 and S1_N. With poly and Metal1 alone the router left S0, S0_N or LOW unrouted at every placement tried (29 to 41 columns), so the ``.sym`` lets Metal2 run on tracks 9 and 10. Five ``contacts`` lines put NMOS contacts on track 2 only, and the router gives up without any one of them, so like culvert_mux2_1 the cell depends on the router's tie-breaks.
 
 Each logic cell's function is written in ``cells/NAME/NAME.function`` (for example ``X = (!S & A0) | (S & A1)``, and for a three-state output a second line such as ``Z.three_state = TE_B``). The Liberty and Verilog functions are taken from that file, never from the schematic or the layout, so a wrong schematic cannot agree with its own views. The characteriser stops when an input or output of the schematic has no place in the function.
 

@@ -1,10 +1,12 @@
-// Two 4-bit sources and a parking driver share one 4-bit three-state bus.
-module tiny (a, b, select, enable, y);
+// Two 4-bit sources and a parking driver share one 4-bit three-state bus, and one bus bit is picked out.
+module tiny (a, b, select, enable, pick, y, picked);
     input  [3:0] a;
     input  [3:0] b;
     input        select;
     input        enable;
+    input  [1:0] pick;
     output [3:0] y;
+    output       picked;
 
     wire [3:0] bus;
     wire one, zero;
@@ -51,4 +53,8 @@ module tiny (a, b, select, enable, y);
     culvert_buf_4 output1 (.A(bus[1]), .X(y[1]));
     culvert_buf_4 output2 (.A(bus[2]), .X(y[2]));
     culvert_buf_4 output3 (.A(bus[3]), .X(y[3]));
+
+    // BIT PICKER
+    culvert_mux4_1 bit_picker (.A0(bus[0]), .A1(bus[1]), .A2(bus[2]), .A3(bus[3]), .S0(pick[0]), .S1(pick[1]),
+                               .X(picked));
 endmodule

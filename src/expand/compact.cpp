@@ -53,7 +53,12 @@ Compactor::Compactor(const Tech& tech, int run_pass_limit)
       contact_to_poly_(tech.rule("Cnt_f")),
       activ_space_(tech.rule("Act_b")),
       poly_to_activ_(tech.rule("Gat_d")),
-      poly_contact_to_activ_(tech.rule("Cnt_e")) {}
+      poly_contact_to_activ_(tech.rule("Cnt_e")) {
+    if (tech.has_rule("Mn_b") && tech.has_rule("V1_b")) {
+        metal2_space_ = tech.rule("Mn_b");
+        via1_space_ = tech.rule("V1_b");
+    }
+}
 
 Spacing Compactor::spacing(const ColumnShape& a, const ColumnShape& b) const {
     const Piece p = a.piece, q = b.piece;
@@ -62,6 +67,12 @@ Spacing Compactor::spacing(const ColumnShape& a, const ColumnShape& b) const {
         return {"M1.b", metal_space_};
     if (p == Piece::Poly && q == Piece::Poly)
         return {"Gat.b", poly_space_};
+    if ((p == Piece::Metal2 || p == Piece::Via1) && metal2_space_ == 0)
+        throw Error("the rule file has no Mn_b or V1_b, so Metal2 and Via1 cannot be compacted");
+    if (p == Piece::Metal2 && q == Piece::Metal2)
+        return {"M2.b", metal2_space_};
+    if (p == Piece::Via1 && q == Piece::Via1)
+        return {"V1.b", via1_space_};
     if (is_contact(p) && is_contact(q))
         return {"Cnt.b", contact_space_};
     if (pair(Piece::DiffusionContact, Piece::Poly))
@@ -80,6 +91,11 @@ Coord Compactor::edge_margin(Piece piece) const {
         case Piece::Metal1: return metal_space_ / 2;
         case Piece::Poly: return poly_space_ / 2;
         case Piece::Activ: return activ_space_ / 2;
+        case Piece::Metal2:
+        case Piece::Via1:
+            if (metal2_space_ == 0)
+                throw Error("the rule file has no Mn_b or V1_b, so Metal2 and Via1 cannot be compacted");
+            return (piece == Piece::Metal2 ? metal2_space_ : via1_space_) / 2;
         default: return contact_space_ / 2;
     }
 }
@@ -95,7 +111,7 @@ Coord Compactor::needed_step(const CompactionInput& input, const ColumnShape& a,
     // Shapes of one net joined by a wire face each other only where both reach past it on one side.
     // A shape counts as joined when the run of its net in its column reaches the wire.
     if (a.net >= 0 && a.net == b.net && a.piece == b.piece &&
-        (a.piece == Piece::Metal1 || a.piece == Piece::Poly)) {
+        (a.piece == Piece::Metal1 || a.piece == Piece::Poly || a.piece == Piece::Metal2)) {
         const int left = std::min(a.column, b.column), right = std::max(a.column, b.column);
         const Band a_run = run_of(input, a, b, run_pass_limit_), b_run = run_of(input, b, a, run_pass_limit_);
         // Where several wires join them, the widest decides.

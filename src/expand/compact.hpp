@@ -8,7 +8,7 @@
 
 namespace culvert {
 
-enum class Piece { Metal1, Poly, PolyContact, DiffusionContact, Activ };
+enum class Piece { Metal1, Poly, PolyContact, DiffusionContact, Activ, Metal2, Via1 };
 
 // A shape of one column, with x relative to the column's centre and y absolute.
 struct ColumnShape {
@@ -88,6 +88,7 @@ private:
     Coord grid_ = 5;
     Coord metal_space_, poly_space_, contact_space_, contact_to_poly_, activ_space_, poly_to_activ_,
         poly_contact_to_activ_;
+    Coord metal2_space_ = 0, via1_space_ = 0;  // 0 where the rule file has none
 };
 
 }  // namespace culvert

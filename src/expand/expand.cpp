@@ -23,6 +23,7 @@ Coord pin_pad_half_width(const Tech& tech) {
 struct Sizes {
     Coord wire, contact, contact_pad_y, pin_pad_x, pin_pad_y, poly, poly_pad, activ_end_contacted, activ_end_plain,
         gate_space;
+    Coord metal2 = 0, via = 0, via_metal2_x = 0;  // set only where the rules have Metal2
     explicit Sizes(const Tech& tech)
         : wire(tech.rule("M1_a") / 2),
           contact(tech.rule("Cnt_a") / 2),
@@ -33,7 +34,15 @@ struct Sizes {
           poly_pad(tech.rule("Cnt_a") / 2 + tech.rule("Cnt_d")),
           activ_end_contacted(tech.rule("Cnt_a") / 2 + tech.rule("Cnt_c")),
           activ_end_plain(tech.rule("Act_c")),
-          gate_space(tech.rule("Gat_b")) {}
+          gate_space(tech.rule("Gat_b")) {
+        if (tech.has_rule("Mn_a")) {
+            metal2 = tech.rule("Mn_a") / 2;
+            via = tech.rule("V1_a") / 2;
+            // M2.c1 has no value in the rule file. The Metal2 end cap of a Via1 is 0.05 um, as Vn_c1 gives for
+            // the upper vias, and it is taken along the wire.
+            via_metal2_x = via + tech.rule("Vn_c1");
+        }
+    }
 };
 
 bool owned_by(const Grid& grid, int column, int row, Layer layer, int net) {
@@ -198,6 +207,19 @@ CompactionInput compaction_input(const Grid& grid, const Tech& tech) {
                 input.shapes.push_back({Piece::Metal1, at.column, net, -half, half, span.lo, span.hi});
                 break;
             }
+            // The Metal1 pad of a Via1 is a pin pad, which meets M1.d alone. It comes with the Metal2 node, because it
+            // may sit on a strap of the cell.
+            case Layer::Metal2: {
+                const bool via = grid.via(at.column, at.row);
+                const Coord half = via ? size.via_metal2_x : size.metal2;
+                input.shapes.push_back({Piece::Metal2, at.column, net, -half, half, span.lo, span.hi});
+                if (via) {
+                    input.shapes.push_back({Piece::Via1, at.column, net, -size.via, size.via, y - size.via, y + size.via});
+                    input.shapes.push_back({Piece::Metal1, at.column, net, -size.pin_pad_x, size.pin_pad_x,
+                                            y - size.pin_pad_y, y + size.pin_pad_y});
+                }
+                break;
+            }
             case Layer::Poly: {
                 const bool pad = owned_by(grid, at.column, at.row, Layer::Cont, net);
                 const Coord half = pad ? size.poly_pad : size.poly;
@@ -208,7 +230,8 @@ CompactionInput compaction_input(const Grid& grid, const Tech& tech) {
                 input.shapes.push_back({Piece::PolyContact, at.column, net, -size.contact, size.contact,
                                         y - size.contact, y + size.contact});
                 break;
-            case Layer::Pad: break;
+            case Layer::Pad:
+            case Layer::Via1: break;
         }
     }
 
@@ -228,7 +251,7 @@ CompactionInput compaction_input(const Grid& grid, const Tech& tech) {
             }
 
     // HORIZONTAL JOINS
-    for (Layer layer : {Layer::Metal1, Layer::Poly})
+    for (Layer layer : {Layer::Metal1, Layer::Poly, Layer::Metal2})
         for (int r = 0; r < grid.rows(); ++r) {
             int c = 0;
             while (c < grid.columns()) {
@@ -237,8 +260,10 @@ CompactionInput compaction_input(const Grid& grid, const Tech& tech) {
                 int last = c;
                 while (net != kNoNet && owned_by(grid, last + 1, r, layer, net))
                     ++last;
-                const Piece piece = layer == Layer::Metal1 ? Piece::Metal1 : Piece::Poly;
-                const Coord wire = layer == Layer::Metal1 ? size.wire : size.poly;
+                const Piece piece = layer == Layer::Metal1   ? Piece::Metal1
+                                    : layer == Layer::Metal2 ? Piece::Metal2
+                                                             : Piece::Poly;
+                const Coord wire = layer == Layer::Metal1 ? size.wire : layer == Layer::Metal2 ? size.metal2 : size.poly;
                 if (net != kNoNet && last > c && r != 0 && r != t.top_row) {
                     input.joins.push_back({piece, net, c, last, t.row_y(r), wire});
                     for (int k = c; k < last; ++k) {
@@ -264,6 +289,8 @@ CompactionInput compaction_input(const Grid& grid, const Tech& tech) {
 
 CellLayout expand(const Grid& grid, const Tech& tech) {
     const SymbolicCell& cell = grid.cell();
+    if (!cell.metal2_tracks.empty())
+        tech.require({"Mn_a", "Mn_b", "Mn_d", "V1_a", "V1_b", "V1_c1", "Vn_c1"});
     const Template& t = cell.grid;
     const Sizes size(tech);
 
@@ -330,6 +357,16 @@ CellLayout expand(const Grid& grid, const Tech& tech) {
             case Layer::Metal1:
                 add("Metal1.drawing", {cx - size.wire, y - size.wire, cx + size.wire, y + size.wire}, name);
                 break;
+            case Layer::Metal2:
+                add("Metal2.drawing", {cx - size.metal2, y - size.metal2, cx + size.metal2, y + size.metal2}, name);
+                if (grid.via(at.column, at.row)) {
+                    add("Metal2.drawing",
+                        {cx - size.via_metal2_x, y - size.metal2, cx + size.via_metal2_x, y + size.metal2}, name);
+                    add("Via1.drawing", {cx - size.via, y - size.via, cx + size.via, y + size.via}, name);
+                    add("Metal1.drawing", {cx - size.pin_pad_x, y - size.pin_pad_y, cx + size.pin_pad_x, y + size.pin_pad_y},
+                        name);
+                }
+                break;
             case Layer::Poly:
                 add("GatPoly.drawing", {cx - size.poly, y - size.poly, cx + size.poly, y + size.poly}, name);
                 break;
@@ -347,21 +384,22 @@ CellLayout expand(const Grid& grid, const Tech& tech) {
                 layout.labels.push_back({"Metal1.text", name, cx, y});
                 break;
             }
+            case Layer::Via1: break;
         }
     }
 
     // JOINS
     for (int c = 0; c < grid.columns(); ++c)
         for (int r = 0; r < grid.rows(); ++r)
-            for (Layer layer : {Layer::Metal1, Layer::Poly}) {
+            for (Layer layer : {Layer::Metal1, Layer::Poly, Layer::Metal2}) {
                 const int here = grid.index(c, r, layer);
                 if (!grid.exists(here) || grid.owner(here) == kNoNet)
                     continue;
                 const int net = grid.owner(here);
                 const std::string& name = grid.net_name(net);
-                const bool metal = layer == Layer::Metal1;
-                const Coord half = metal ? size.wire : size.poly;
-                const char* drawn = metal ? "Metal1.drawing" : "GatPoly.drawing";
+                const bool metal = layer == Layer::Metal1, metal2 = layer == Layer::Metal2;
+                const Coord half = metal ? size.wire : metal2 ? size.metal2 : size.poly;
+                const char* drawn = metal ? "Metal1.drawing" : metal2 ? "Metal2.drawing" : "GatPoly.drawing";
                 const bool rail_row = r == 0 || r == t.top_row;
                 if (owned_by(grid, c + 1, r, layer, net) && !rail_row) {
                     add(drawn, {x[c] - half, t.row_y(r) - half, x[c + 1] + half, t.row_y(r) + half}, name);
@@ -369,7 +407,8 @@ CellLayout expand(const Grid& grid, const Tech& tech) {
                     if (fill > half)
                         add(drawn, {x[c], t.row_y(r) - fill, x[c + 1], t.row_y(r) + fill}, name);
                 }
-                const int up = grid.inside(c, r + 1) ? grid.index(c, r + 1, layer) : -1;
+                // Metal2 runs only along its tracks, so two of its nodes above each other are not joined.
+                const int up = grid.inside(c, r + 1) && !metal2 ? grid.index(c, r + 1, layer) : -1;
                 if (up >= 0 && owned_by(grid, c, r + 1, layer, net) && !(grid.from_cell(here) && grid.from_cell(up)))
                     add(drawn, {x[c] - half, t.row_y(r), x[c] + half, t.row_y(r + 1)}, name);
             }
@@ -390,7 +429,9 @@ CellLayout expand(const Grid& grid, const Tech& tech) {
         bool per_net;
     };
     for (const AreaRule& check : {AreaRule{"Metal1.drawing", "M1_d", true}, AreaRule{"GatPoly.drawing", "Gat_e", true},
-                                  AreaRule{"Activ.drawing", "Act_d", false}}) {
+                                  AreaRule{"Activ.drawing", "Act_d", false}, AreaRule{"Metal2.drawing", "Mn_d", true}}) {
+        if (cell.metal2_tracks.empty() && std::string(check.layer) == "Metal2.drawing")
+            continue;
         const std::vector<std::string> small =
             small_pieces(layout, check.layer, area_rule(tech, check.rule), check.per_net);
         if (!small.empty())

@@ -13,6 +13,8 @@ const char* layer_name(Layer layer) {
         case Layer::Poly: return "GatPoly";
         case Layer::Cont: return "Cont";
         case Layer::Metal1: return "Metal1";
+        case Layer::Metal2: return "Metal2";
+        case Layer::Via1: return "Via1";
         default: return "pin pad";
     }
 }
@@ -33,6 +35,10 @@ Grid::Grid(const SymbolicCell& cell, const Tech& tech) : cell_(&cell) {
     poly_pad_half_ = tech.rule("Cnt_a") / 2 + tech.rule("Cnt_d");
     metal_space_ = tech.rule("M1_b");
     poly_space_ = tech.rule("Gat_b");
+    if (!cell.metal2_tracks.empty()) {
+        metal2_half_ = tech.rule("Mn_a") / 2;
+        metal2_space_ = tech.rule("Mn_b");
+    }
     ground_ = net_id(SymbolicCell::kGround);
     power_ = net_id(SymbolicCell::kPower);
 
@@ -60,8 +66,12 @@ Grid::Grid(const SymbolicCell& cell, const Tech& tech) : cell_(&cell) {
                 (column.gate && channel) ||
                 std::any_of(cell.bridges.begin(), cell.bridges.end(),
                             [&](const Bridge& bridge) { return bridge.column == c && bridge.row == r; });
-            exists_[index(c, r, Layer::Pad)] =
-                pin_net_of_column_[c] != kNoNet && r >= grid.first_signal_row && r <= grid.last_signal_row;
+            const bool signal = r >= grid.first_signal_row && r <= grid.last_signal_row;
+            exists_[index(c, r, Layer::Pad)] = pin_net_of_column_[c] != kNoNet && signal;
+            const bool metal2 = signal && std::find(cell.metal2_tracks.begin(), cell.metal2_tracks.end(), r) !=
+                                                 cell.metal2_tracks.end();
+            exists_[index(c, r, Layer::Metal2)] = metal2;
+            exists_[index(c, r, Layer::Via1)] = metal2;
         }
     }
 
@@ -105,7 +115,9 @@ Grid::Grid(const SymbolicCell& cell, const Tech& tech) : cell_(&cell) {
 
     // ROUTE HINTS
     for (const RouteHint& hint : cell.hints)
-        hints_.push_back({net_id(hint.net), hint.poly ? Layer::Poly : Layer::Metal1, hint.row, hint.where});
+        hints_.push_back({net_id(hint.net),
+                          hint.layer == "poly" ? Layer::Poly : hint.layer == "metal2" ? Layer::Metal2 : Layer::Metal1,
+                          hint.row, hint.where});
     build_terminals();
 }
 
@@ -201,10 +213,23 @@ void Grid::build_terminals() {
     }
 }
 
+bool Grid::via(int column, int row) const {
+    if (!inside(column, row))
+        return false;
+    const int cut = index(column, row, Layer::Via1);
+    return exists_[cut] && owner_[cut] != kNoNet;
+}
+
 Interval Grid::extent(int index, int net) const {
-    if (from_cell(index))
-        return fixed_extent_[index];
     const Node at = node(index);
+    if (from_cell(index)) {
+        Interval fixed = fixed_extent_[index];
+        if (at.layer == Layer::Metal1 && via(at.column, at.row)) {
+            const Coord y = cell_->grid.row_y(at.row);
+            fixed = {std::min(fixed.lo, y - pin_pad_half_), std::max(fixed.hi, y + pin_pad_half_)};
+        }
+        return fixed;
+    }
     const Coord y = cell_->grid.row_y(at.row);
     const int holder = owner_[index] != kNoNet ? owner_[index] : net;
     auto held = [&](Layer layer) {
@@ -218,8 +243,12 @@ Interval Grid::extent(int index, int net) const {
             half = wire_half_;
             if (held(Layer::Cont))
                 half = std::max(half, contact_pad_half_);
-            if (held(Layer::Pad))
+            if (held(Layer::Pad) || held(Layer::Via1))
                 half = std::max(half, pin_pad_half_);
+            break;
+        case Layer::Metal2:
+        case Layer::Via1:
+            half = metal2_half_;
             break;
         case Layer::Poly:
             half = held(Layer::Cont) || preset_[index] ? poly_pad_half_ : poly_half_;
@@ -285,9 +314,14 @@ std::vector<int> Grid::conflicts(int index, int net) const {
             shapes.push_back({Layer::Metal1, {y - contact_pad_half_, y + contact_pad_half_}});
             break;
         case Layer::Pad: shapes.push_back({Layer::Metal1, {y - pin_pad_half_, y + pin_pad_half_}}); break;
+        case Layer::Metal2: shapes.push_back({Layer::Metal2, extent(index, net)}); break;
+        case Layer::Via1:
+            shapes.push_back({Layer::Metal2, {y - metal2_half_, y + metal2_half_}});
+            shapes.push_back({Layer::Metal1, {y - pin_pad_half_, y + pin_pad_half_}});
+            break;
     }
     for (const auto& [layer, mine] : shapes) {
-        const Coord space = layer == Layer::Poly ? poly_space_ : metal_space_;
+        const Coord space = layer == Layer::Poly ? poly_space_ : layer == Layer::Metal2 ? metal2_space_ : metal_space_;
         for (int step : {-2, -1, 1, 2}) {
             if (!inside(at.column, at.row + step))
                 continue;
@@ -317,6 +351,7 @@ std::vector<std::pair<int, int>> Grid::edges() const {
                     link(index(c, r, Layer::Metal1), index(c + 1, r, Layer::Metal1));
                 if (grid.is_channel_row(r))
                     link(index(c, r, Layer::Poly), index(c + 1, r, Layer::Poly));
+                link(index(c, r, Layer::Metal2), index(c + 1, r, Layer::Metal2));
             }
             if (r + 1 < rows_) {
                 link(index(c, r, Layer::Metal1), index(c, r + 1, Layer::Metal1));
@@ -325,14 +360,21 @@ std::vector<std::pair<int, int>> Grid::edges() const {
             link(index(c, r, Layer::Poly), index(c, r, Layer::Cont));
             link(index(c, r, Layer::Cont), index(c, r, Layer::Metal1));
             link(index(c, r, Layer::Pad), index(c, r, Layer::Metal1));
+            link(index(c, r, Layer::Metal1), index(c, r, Layer::Via1));
+            link(index(c, r, Layer::Via1), index(c, r, Layer::Metal2));
         }
     return found;
 }
 
 int Grid::cost(int from, int to) const {
     const Node a = node(from), b = node(to);
-    if (a.layer != b.layer)
+    if (a.layer != b.layer) {
+        if (a.layer == Layer::Via1 || b.layer == Layer::Via1)
+            return kViaPrice;
         return (a.layer == Layer::Pad || b.layer == Layer::Pad) ? 1 : 10;
+    }
+    if (a.layer == Layer::Metal2)
+        return kMetal2StepPrice;
     if (a.layer == Layer::Metal1 && a.column == b.column && tight_[a.column])
         return 10 + kWidthPrice;
     return a.layer == Layer::Poly ? 12 : 10;
@@ -356,8 +398,10 @@ std::vector<std::string> Grid::hint_problems() const {
         return exists_[i] && owner_[i] == net;
     };
     for (const Hint& hint : hints_) {
-        const std::string name = std::string(hint.layer == Layer::Poly ? "poly" : "metal1") + " track " +
-                                 std::to_string(hint.row);
+        const std::string name = std::string(hint.layer == Layer::Poly     ? "poly"
+                                             : hint.layer == Layer::Metal2 ? "metal2"
+                                                                           : "metal1") +
+                                 " track " + std::to_string(hint.row);
         int first = columns_, last = -1;
         for (const Terminal& terminal : terminals_[hint.net])
             for (int n : terminal.nodes)

@@ -9,8 +9,8 @@
 
 namespace culvert {
 
-enum class Layer : std::uint8_t { Poly = 0, Cont = 1, Metal1 = 2, Pad = 3 };
-constexpr int kLayerCount = 4;
+enum class Layer : std::uint8_t { Poly = 0, Cont = 1, Metal1 = 2, Pad = 3, Metal2 = 4, Via1 = 5 };
+constexpr int kLayerCount = 6;
 constexpr int kNoNet = -1;
 constexpr int kBlocked = -2;  // a conflict that no rip-up can clear
 
@@ -72,9 +72,15 @@ public:
     // A Metal1 jog in a diffusion column that no contact widens makes the compactor open it.
     static constexpr int kWidthPrice = 40;
     static constexpr int kOffTrackPrice = 30;
+    // Metal2 in a cell is an obstruction to the block router, so a Via1 and each Metal2 step cost more than Metal1.
+    static constexpr int kViaPrice = 60;  // each of the two edges of a Via1 node
+    static constexpr int kMetal2StepPrice = 14;
 
     // The route hints that the routed grid does not keep, one message each.
     std::vector<std::string> hint_problems() const;
+
+    // A Via1 node joins the Metal1 and Metal2 nodes of its place.
+    bool via(int column, int row) const;
 
     // Vertical extent of a node's shape on its own layer, as owned now or as it would be for net.
     Interval extent(int index, int net) const;
@@ -93,6 +99,7 @@ private:
     int rows_ = 0;
     Coord wire_half_ = 80, contact_pad_half_ = 130, pin_pad_half_ = 145, poly_half_ = 65, poly_pad_half_ = 150;
     Coord metal_space_ = 180, poly_space_ = 180;
+    Coord metal2_half_ = 100, metal2_space_ = 210;
     std::vector<std::string> nets_;
     std::vector<bool> exists_;
     std::vector<int> owner_;

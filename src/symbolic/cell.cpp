@@ -149,6 +149,12 @@ SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, c
     cell.name = placement.name;
     cell.kind = placement.kind;
     cell.least_sites = placement.sites;
+    for (int track : placement.metal2) {
+        if (track < grid.first_signal_row || track > grid.last_signal_row)
+            throw Error(placement.where(placement.metal2_line) + "Metal2 track " + std::to_string(track) +
+                        " is not a signal track");
+        cell.metal2_tracks.push_back(track);
+    }
     cell.grid = grid;
     const std::string at_cell = placement.where(placement.line);
     if (schematic.name != placement.name)
@@ -347,9 +353,13 @@ SymbolicCell build_symbolic(const Subckt& schematic, const SymCell& placement, c
         const std::string where = placement.where(given.line);
         if (std::find(nets.begin(), nets.end(), given.net) == nets.end())
             throw Error(where + "net " + given.net + " is not in the schematic of " + schematic.name);
-        if (!grid.is_channel_row(given.track))
+        if (given.layer == "metal2") {
+            if (std::find(cell.metal2_tracks.begin(), cell.metal2_tracks.end(), given.track) == cell.metal2_tracks.end())
+                throw Error(where + "track " + std::to_string(given.track) + " is not on the metal2 line");
+        } else if (!grid.is_channel_row(given.track)) {
             throw Error(where + "track " + std::to_string(given.track) + " is not a channel track");
-        cell.hints.push_back({given.net, given.layer == "poly", given.track, where});
+        }
+        cell.hints.push_back({given.net, given.layer, given.track, where});
     }
     return cell;
 }

@@ -50,7 +50,7 @@ struct Bridge {
 
 struct RouteHint {
     std::string net;
-    bool poly = false;  // else Metal1
+    std::string layer;  // poly, metal1 or metal2
     int row = 0;
     std::string where;  // the .sym line, for messages
 };
@@ -66,6 +66,7 @@ struct SymbolicCell {
     std::vector<Pin> pins;
     std::vector<Bridge> bridges;
     std::vector<RouteHint> hints;
+    std::vector<int> metal2_tracks;
 
     static constexpr const char* kGround = "VSS";
     static constexpr const char* kPower = "VDD";

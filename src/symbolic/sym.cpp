@@ -62,10 +62,21 @@ SymCell parse_sym(const std::string& text, const std::string& source_name) {
         } else if (key == "sites" && words.size() == 2) {
             cell.sites = parse_count(words[1], where);
             cell.sites_line = number;
-        } else if (key == "metal2" && words.size() == 2 && (words[1] == "yes" || words[1] == "no")) {
-            // The router has no Metal2 layer yet, so a cell that asked for it would be drawn without it.
+        } else if (key == "metal2" && words.size() >= 2) {
+            if (cell.metal2_line != 0)
+                throw Error(where + "a second metal2 line");
+            cell.metal2_line = number;
+            if (words.size() == 2 && words[1] == "no")
+                continue;
             if (words[1] == "yes")
-                throw Error(where + "Metal2 is not used by the cells of this release");
+                throw Error(where + "a metal2 line names the tracks that Metal2 may use, or says no");
+            for (std::size_t k = 1; k < words.size(); ++k) {
+                const int track = parse_count(words[k], where);
+                if (std::find(cell.metal2.begin(), cell.metal2.end(), track) != cell.metal2.end())
+                    throw Error(where + "track " + words[k] + " is given twice");
+                cell.metal2.push_back(track);
+            }
+            std::sort(cell.metal2.begin(), cell.metal2.end());
         } else if (key == "device" && (words.size() == 4 || (words.size() == 5 && words[4] == "flip"))) {
             SymDevice device;
             device.name = words[1];
@@ -107,8 +118,8 @@ SymCell parse_sym(const std::string& text, const std::string& source_name) {
                     throw Error(where + "column " + words[1] + " of band " + words[2] + " already has its contacts");
             cell.contacts.push_back(contacts);
         } else if (key == "route" && words.size() == 4) {
-            if (words[2] != "poly" && words[2] != "metal1")
-                throw Error(where + "a route layer must be poly or metal1, not '" + words[2] + "'");
+            if (words[2] != "poly" && words[2] != "metal1" && words[2] != "metal2")
+                throw Error(where + "a route layer must be poly, metal1 or metal2, not '" + words[2] + "'");
             SymRoute route{words[1], words[2], parse_count(words[3], where), number};
             for (const SymRoute& other : cell.routes)
                 if (other.net == route.net)

@@ -29,10 +29,10 @@ struct SymContacts {
     int line = 0;
 };
 
-// The channel track and layer that a net prefers.
+// The track and layer that a net prefers.
 struct SymRoute {
     std::string net;
-    std::string layer;  // poly or metal1
+    std::string layer;  // poly or metal1 on a channel track, metal2 on a signal track
     int track = 0;
     int line = 0;
 };
@@ -48,6 +48,7 @@ struct SymCell {
     std::string name;
     std::string kind = "logic";  // logic, tap or fill
     int sites = 0;               // width of a tap or fill cell, or the least width of a logic cell
+    std::vector<int> metal2;     // tracks on which the router may run Metal2
     std::vector<SymDevice> devices;
     std::vector<SymPin> pins;
     std::vector<SymContacts> contacts;
@@ -58,6 +59,7 @@ struct SymCell {
     int line = 0;        // the cell line
     int kind_line = 0;   // the kind line, or the cell line without one
     int sites_line = 0;  // the sites line, or the cell line without one
+    int metal2_line = 0;
 
     std::string where(int at) const { return source + ":" + std::to_string(at) + ": "; }
 };

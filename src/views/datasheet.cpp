@@ -828,12 +828,17 @@ std::string pins_part(const Page& page, const Subckt& schematic) {
     const bool three_state = std::any_of(outputs.begin(), outputs.end(), [&](const std::string& port) {
         return page.typical_cell->find("pin", port) && page.typical_cell->find("pin", port)->has("three_state");
     });
+    // The limits close the pin table with an empty direction, which saves the page a second table.
+    for (TableRow& limit : limits) {
+        TableRow row = {limit.front(), TableCell{"", 1}};
+        row.insert(row.end(), limit.begin() + 1, limit.end());
+        pins.push_back(row);
+    }
     return paragraph(std::string("**Pins and limits.** Capacitance is in fF") +
                      (three_state ? ", with a three-state output's driver off" : "") +
                      ". Max load is the output's max_capacitance, and max slew the smallest max_transition of "
                      "the pins.") +
-           simple_table({cells_of(with_labels(page, {"Pin", "Direction"}))}, pins) +
-           simple_table({cells_of(with_labels(page, {"Limit"}))}, limits);
+           simple_table({cells_of(with_labels(page, {"Pin", "Direction"}))}, pins);
 }
 
 // One phrase where every column agrees, else one for ours and one for the kit, else one a column.
@@ -931,6 +936,23 @@ std::string figures_part(const Page& page, const std::vector<CornerLiberty>& cor
         });
         if (conditional)
             notes.push_back(choice_sentence(page, key, choices));
+    }
+    // ARCS THAT EVERY COLUMN TAKES WITHOUT WHEN
+    const std::string plain_choice = " has arcs with when. Every column takes the arc without when.";
+    std::vector<std::string> plain_arcs, other_notes;
+    for (const std::string& note : notes) {
+        if (note.size() > plain_choice.size() &&
+            note.compare(note.size() - plain_choice.size(), plain_choice.size(), plain_choice) == 0)
+            plain_arcs.push_back(note.substr(0, note.size() - plain_choice.size()));
+        else
+            other_notes.push_back(note);
+    }
+    if (plain_arcs.size() > 1) {
+        std::string arcs;
+        for (std::size_t k = 0; k < plain_arcs.size(); ++k)
+            arcs += (k == 0 ? "" : k + 1 == plain_arcs.size() ? " and " : ", ") + plain_arcs[k];
+        other_notes.insert(other_notes.begin(), arcs + " have arcs with when. Every column takes the arc without when.");
+        notes = other_notes;
     }
     if (negative)
         notes.push_back("A negative delay means that the output passes 50 % before the input does, which a slow "

@@ -194,7 +194,7 @@ STUDY_AREAS = {
                            "kit_ebufn4": "sg13g2_ebufn_4", "kit_ebufn2": "sg13g2_ebufn_2", "kit_buf4": "sg13g2_buf_4",
                            "kit_einvn8": "sg13g2_einvn_8", "kit_einvn2": "sg13g2_einvn_2"},
     "benches/muxes.sp": {"mux21": "culvert_mux2_1", "mux24": "culvert_mux2_4", "kit_mux21": "sg13g2_mux2_1",
-                         "kit_mux22": "sg13g2_mux2_2"},
+                         "kit_mux22": "sg13g2_mux2_2", "mux41": "culvert_mux4_1", "kit_mux41": "sg13g2_mux4_1"},
 }
 
 

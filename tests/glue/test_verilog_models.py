@@ -20,13 +20,39 @@ SETTLE_NS = 10  # each vector, well past the longest specify delay
 
 EXPRESSION = re.compile(r"[\w\s()!&|^]+")
 HEADER = re.compile(r"// Delays at (\S+) for an input slew of (\S+) ns and a load of (\S+) pF\.")
-SPECIFY_PATH = re.compile(r"(?:if \((?P<condition>[^)]*)\) |(?P<default>ifnone) )?"
+SPECIFY_PATH = re.compile(r"(?:if \((?P<condition>.*)\) |(?P<default>ifnone) )?"
                           r"\((?:(?P<edge>posedge|negedge) )?(?P<source>\w+) => \(?(?P<target>\w+)(?: : \w+\))?\)"
                           r" = \((?P<rise>[\d.]+), (?P<fall>[\d.]+)\);")
 
 
 class ModelFailure(Exception):
     pass
+
+
+# CONDITIONS
+# The Verilog writer brackets a long when, so a Liberty when and a specify condition are compared by
+# their truth tables over the pins that they name.
+def condition_names(text):
+    return set(re.findall(r"[A-Za-z_]\w*", text))
+
+
+def condition_value(text, levels):
+    expression = re.sub(r"[A-Za-z_]\w*", lambda name: str(levels[name[0]]), text)
+    expression = expression.replace("!", " not ").replace("~", " not ").replace("&", " and ").replace("|", " or ")
+    if not re.fullmatch(r"[\s()01notandr]*", expression):
+        raise ModelFailure(f"cannot read the condition {text!r}")
+    return bool(eval(expression))
+
+
+def same_condition(when, condition):
+    if when is None or condition is None:
+        return when is None and condition is None
+    names = sorted(condition_names(when) | condition_names(condition))
+    for bits in product((0, 1), repeat=len(names)):
+        levels = dict(zip(names, bits))
+        if condition_value(when, levels) != condition_value(condition, levels):
+            return False
+    return True
 
 
 # FUNCTION FILES
@@ -171,7 +197,7 @@ def check_delays(model, library):
             sense = timing.attributes.get("timing_sense")
             if pin.names != [path["target"]] or timing.attributes.get("related_pin") != path["source"]:
                 continue
-            if (when.replace("!", "~") if when else None) != path["condition"]:
+            if not same_condition(when, path["condition"]):
                 continue
             if path["edge"]:
                 wanted = {"posedge": "positive_unate", "negedge": "negative_unate"}[path["edge"]]
@@ -336,3 +362,14 @@ def test_missing_specify_path_fails(tmp_path):
     copy = mistaken_copy(tmp_path, "culvert_mux2_1", r"        \(A1 => X\) = .*;\n", "")
     with pytest.raises(ModelFailure, match="1 Liberty arcs have no specify path"):
         check_delays(copy, typical_library())
+
+
+def test_conditions_compare_by_truth_table():
+    assert same_condition("!A0&A1", "~A0&A1")
+    assert same_condition("(!A0&B)|(A0&!B)", "((~A0&B)|(A0&~B))")
+    assert not same_condition("!A0&A1", "A0&~A1")
+    assert not same_condition("A0|A1", "A0&A1")
+    assert not same_condition("A0", None)
+    assert same_condition(None, None)
+    with pytest.raises(ModelFailure, match="cannot read the condition"):
+        same_condition("A0^A1", "A0")

@@ -325,8 +325,8 @@ BOOST_AUTO_TEST_CASE(synthetic_page_holds_every_part_on_one_page) {
     BOOST_TEST(holds(flat(text), "with the function ``X = (!S&A0)|(S&A1)``."), text);
     BOOST_TEST(holds(flat(text), "It covers 24.2 µm², where sg13g2_mux2_1 covers 24.2 µm²."), text);
 
-    // Pins, limits, figures and specification: four tables.
-    BOOST_TEST(count_of(text, "\n\n=") == 4u, text);
+    // Pins with their limits, figures and specification: three tables.
+    BOOST_TEST(count_of(text, "\n\n=") == 3u, text);
     BOOST_TEST((row_cells(text, "Pin") ==
                 std::vector<std::string>{"Direction", "typical, 27 °C", "kit, typical, 25 °C", "slow, -40 °C"}));
     BOOST_TEST((row_cells(text, "S") == std::vector<std::string>{"input", "5.00", "5.00", "5.00"}));

@@ -166,7 +166,7 @@ BOOST_AUTO_TEST_CASE(blocked_hint_names_the_net) {
 
 BOOST_AUTO_TEST_CASE(garbled_route_lines_fail) {
     const std::string head = kUnitHead;
-    BOOST_TEST(holds(error_of([&] { parse_sym(head + "route D metal2 5\n", "case.sym"); }), "poly or metal1"));
+    BOOST_TEST(holds(error_of([&] { parse_sym(head + "route D metal3 5\n", "case.sym"); }), "poly, metal1 or metal2"));
     BOOST_TEST(holds(error_of([&] { parse_sym(head + "route D poly 5\nroute D poly 4\n", "case.sym"); }),
                      "case.sym:15: "));
     BOOST_TEST(holds(error_of([&] { parse_sym(head + "route D poly\n", "case.sym"); }), "cannot read"));

@@ -39,7 +39,7 @@ SymbolicCell real_cell(const std::string& name, const Tech& tech) {
 }
 
 std::string describe(const Grid& grid, int index) {
-    static const char* const names[] = {"Poly", "Cont", "Metal1", "Pad"};
+    static const char* const names[] = {"Poly", "Cont", "Metal1", "Pad", "Metal2", "Via1"};
     const Node at = grid.node(index);
     return std::string(names[static_cast<int>(at.layer)]) + " at column " + std::to_string(at.column) + ", row " +
            std::to_string(at.row);
@@ -70,8 +70,18 @@ std::vector<int> touching(const Grid& grid, int index) {
         case Layer::Metal1:
             add(at.column, at.row, Layer::Cont);
             add(at.column, at.row, Layer::Pad);
+            add(at.column, at.row, Layer::Via1);
             break;
         case Layer::Pad: add(at.column, at.row, Layer::Metal1); break;
+        case Layer::Via1:
+            add(at.column, at.row, Layer::Metal1);
+            add(at.column, at.row, Layer::Metal2);
+            break;
+        case Layer::Metal2:
+            add(at.column - 1, at.row, Layer::Metal2);
+            add(at.column + 1, at.row, Layer::Metal2);
+            add(at.column, at.row, Layer::Via1);
+            break;
     }
     return found;
 }

@@ -67,7 +67,7 @@ BOOST_AUTO_TEST_CASE(port_without_direction_fails) {
 BOOST_AUTO_TEST_CASE(metal2_fails) {
     const std::string message = error_of([] { read_sym(kCases + "metal2.sym"); });
     BOOST_TEST(holds(message, "metal2.sym:2: "));
-    BOOST_TEST(holds(message, "Metal2"));
+    BOOST_TEST(holds(message, "names the tracks that Metal2 may use"));
     BOOST_CHECK_NO_THROW(parse_sym("cell nand2\nmetal2 no\n", "plain.sym"));
 }
 

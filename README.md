@@ -8,13 +8,14 @@ culvert-mux is a library of multiplexers and tri-state bus drivers for IHP SG13G
 | culvert_buf_4 | X = A | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_mux2_1 | X = S ? A1 : A0 | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_mux2_4 | X = S ? A1 : A0, four times the output drive | GDS, LEF, Liberty, Verilog, datasheet |
+| culvert_mux4_1 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_ebufn_4 | Z = A while TE_B = 0, else high-Z | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_einvn_8 | Z = !A while TE_B = 0, else high-Z | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_tiehi, culvert_tielo | L_HI = 1, L_LO = 0 | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_tap | ntap and ptap, also the row endcap | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_fill_1, culvert_fill_4 | rails, NWell and pSD | GDS, LEF, Liberty, Verilog, datasheet |
 
-Liberty is built at typ_1p20V_27C and slow_1p08V_m40C (`lib/`), Verilog models are in `verilog/`, and one datasheet a cell is in `doc/datasheets/`. Our benches are in `benches/`, among them the high-Z benches of culvert_ebufn_4 and culvert_einvn_8, the drive study of our drivers against the kit's (`doc/studies/drivers.rst`) and the mux study (`doc/studies/muxes.rst`). `doc/spec.rst` fixes the template, the rule-by-rule stack, the cells and the characterisation, `doc/design_review.rst` keeps the review findings with the tests that cover them, and `doc/budget.rst` has the measured build, characterisation and sign-off times.
+Liberty is built at typ_1p20V_27C and slow_1p08V_m40C (`lib/`), Verilog models are in `verilog/`, and one datasheet a cell is in `doc/datasheets/`. Our benches are in `benches/`, among them the high-Z benches of culvert_ebufn_4 and culvert_einvn_8, the drive study of our drivers against the kit's (`doc/studies/drivers.rst`) and the mux study with its state leakage bench (`doc/studies/muxes.rst`). `doc/spec.rst` fixes the template, the rule-by-rule stack, the cells and the characterisation, `doc/design_review.rst` keeps the review findings with the tests that cover them, and `doc/budget.rst` has the measured build, characterisation and sign-off times.
 
 The cells of later releases, the corners of `make temps` and the bus selector block are listed in `signoff/pending` until they are built.
 
@@ -32,11 +33,12 @@ The datasheets show the figures of the specification rows that hold each cell, w
 
 - Yosys cannot map RTL onto the library. With `abc -liberty lib/culvert_typ_1p20V_27C.lib`, ABC finds no two-input gate among culvert_inv_2, culvert_buf_4 and culvert_mux2_1 and stops on an assertion in `Nf_ManCutMatch` (seen with Yosys 0.69 on a three-input AND-OR). Blocks are given as structural netlists, as `blocks/tiny` is, until the library has a synthesis recipe.
 - The GDS of the cells is not in the repository. `make library` builds it into `build/gds/`, and it is never committed.
+- culvert_mux4_1 has Metal2 on tracks 9 and 10, which its LEF carries as OBS. A block router reaches its pins on Metal2 from below track 8 or through Via2. Every other cell leaves Metal2 free.
 - There is no antenna diode cell. Every signal pin carries its antenna figures in the LEF, and `check_antennas` finds no violation on the tiny block, but a block that has one cannot repair it yet.
 
 ## Routed block
 
-`blocks/tiny` is a structural netlist of 25 cells that uses every row cell. Two 4-bit sources and a parking driver share a 4-bit three-state bus, one three-state driver of each per bit, and culvert_buf_4 drives each bit out. The drivers are culvert_ebufn_4, except bit 0 of source a, which goes through culvert_inv_2 and culvert_einvn_8. The enables are decoded so that exactly one driver of each bit is on, and culvert_mux2_4 drives the parking drivers' enable.
+`blocks/tiny` is a structural netlist of 26 cells that uses every row cell. Two 4-bit sources and a parking driver share a 4-bit three-state bus, one three-state driver of each per bit, and culvert_buf_4 drives each bit out. The drivers are culvert_ebufn_4, except bit 0 of source a, which goes through culvert_inv_2 and culvert_einvn_8. The enables are decoded so that exactly one driver of each bit is on, and culvert_mux2_4 drives the parking drivers' enable. culvert_mux4_1 picks one bus bit onto a fifth output.
 
 | port | direction | function |
 |---|---|---|
@@ -44,7 +46,9 @@ The datasheets show the figures of the specification rows that hold each cell, w
 | b[3:0] | input | source b, on the bus while enable = 1 and select = 1 |
 | select | input | picks the source |
 | enable | input | 0 parks the bus at 0 through culvert_tielo |
+| pick[1:0] | input | the bus bit that `picked` shows |
 | y[3:0] | output | the bus, buffered |
+| picked | output | bus[pick] |
 
 `make block` runs the installed OpenROAD-flow-scripts (`$FLOW_HOME`) with our platform folder `flow/platform/` as `PLATFORM_DIR`, stage by stage, and prints each stage as it starts. The platform reads the kit's technology LEF from `$PDK_ROOT`, our `lef/`, the typical Liberty in `lib/` and the cell GDS in `build/gds/`, which `make block` builds first. It writes `build/block/tiny/6_final.odb` and `6_final.gds`, which `[routed]` in `signoff/culvert.toml` names, and a pin access report in `build/block/tiny/reports/pin_access.txt`.
 
