@@ -90,7 +90,7 @@ With the eleven cells of step 5 so far (culvert_mux2_4 and culvert_einvn_8 added
 
 ``.ci/run`` on a clean clone of commit 557833a with an empty HOME took 1019 s on eight cores, while a ``make library JOBS=5`` of the next change ran beside it for most of that time, so it is an upper bound. The enable decks of that next change run 1.9 ns longer for the parking phase. Its ``make library`` took 536 s with ``JOBS=5`` (453 s of characterisation), beside that ``.ci/run``. ``.ci/run`` on a clean clone of that change, commit d7c1385, with an empty HOME and nothing else running, took 752 s on eight cores, with 282 s of characterisation and 172 s for the faults check.
 
-With all twelve cells of step 5 (culvert_mux4_1 added), ``make library JOBS=8`` after the tools were built took 450 s on eight cores, of which ``culvert characterize`` printed 354 s for 240 ngspice runs. A unit test build ran beside it for under a minute. culvert_mux4_1 brings 166 of the runs, most of them short screening runs of its select arcs, so the total grew less than the count. The longest runs are still the full arcs of culvert_einvn_8 (99 s at the typical corner in this run). ``signoff run signoff/culvert.toml --only faults`` on that build took 120 s for the four faults.
+With all twelve cells of step 5 (culvert_mux4_1 added), ``make library JOBS=8`` after the tools were built took 450 s on eight cores, of which ``culvert characterize`` printed 354 s for 240 ngspice runs. A unit test build ran beside it for under a minute. culvert_mux4_1 brings 166 of the runs, most of them short screening runs of its select arcs, so the total grew less than the count. The longest runs are still the full arcs of culvert_einvn_8 (99 s at the typical corner in this run). ``signoff run signoff/culvert.toml --only faults`` on that build took 120 s for the four faults. ``.ci/run`` on a clean clone of commit 9ffba64 with an empty HOME took 1054 s on eight cores and ended in SIGNOFF OPEN with only the three pass-mux rows of the lock open. It had 461 s of characterisation and 140 s for the faults check, while two schematic-level ngspice studies of the next step ran beside it, so the time is an upper bound.
 
 Characterisation
 ----------------

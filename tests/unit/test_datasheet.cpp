@@ -364,6 +364,18 @@ BOOST_AUTO_TEST_CASE(unconditional_non_unate_arc_is_taken) {
     BOOST_TEST(holds(flat(text), "S to X has arcs with when. Every column takes the arc without when."), text);
 }
 
+// Two pins whose arcs every column takes without when share one note.
+BOOST_AUTO_TEST_CASE(plain_when_notes_are_joined) {
+    Synthetic synthetic;
+    for (SyntheticCell* cell : {&synthetic.typical, &synthetic.slow, &synthetic.kit})
+        cell->groups.push_back({"A0", "!S&A1", "positive_unate", 0.1, 0.1});
+    const std::string text = synthetic.page();
+    BOOST_TEST(holds(flat(text), "A0 to X and S to X have arcs with when. Every column takes the arc without when."),
+               text);
+    BOOST_TEST(!holds(text, "S to X has arcs with when."), text);
+    BOOST_TEST(page_overflow(text).empty());
+}
+
 // Without the arc without when, each edge takes its slowest group: A0&!A1 rises at 0.5 and
 // !A0&A1 falls at 0.45. The order of the groups in the file does not matter.
 BOOST_AUTO_TEST_CASE(slowest_when_group_in_both_orders) {
