@@ -44,7 +44,7 @@ verilog: liberty
 	$(CULVERT) verilog $(CONFIG) --out $(BUILD)
 
 # The datasheets show the figures of every specification row that holds a cell.
-FIGURE_BENCHES := highz einvn8_highz drivers muxes mux_leakage tap_leakage fill_1_leakage fill_4_leakage
+FIGURE_BENCHES := highz einvn8_highz drivers muxes mux_leakage passmux tap_leakage fill_1_leakage fill_4_leakage
 FIGURE_FILES := $(foreach bench,$(FIGURE_BENCHES),$(BUILD)/signoff/culvert.sim.$(bench)/spec/values.csv)
 
 figures: cells

@@ -44,17 +44,17 @@ First review
      - serious
      - The internal high level was read after the restorer had pulled N to VDD.
      - The pass level is read with NB held at VDD, and the restored level is a figure of its own.
-     - The pass-mux study, step 6.
+     - ``benches/passmux.sp`` holds NB of culvert_mux2p_1 with a source on ``xmux2p_pass.nb``. ``signoff run`` spec gives high_margin_v 0.355 V at slow_1p08V_m40C and -40 C (at least 0.20 V) and restored_deficit_v under 1 uV. ``test_passmux`` compares the pass level with the pass device alone, within 80 mV, the restoring inverter's gate current taking about 47 mV.
    * - R7
      - moderate
      - In the static muxes N falls when the selected input rises, so the figure read 0 V.
      - Each figure is taken on the edge that drives N high.
-     - The pass-mux study, step 6.
+     - ``benches/passmux.sp`` reads ``x_n`` of culvert_mux2_1 and ``net6`` of sg13g2_mux2_1 10 ns after the falling edge of A0. Both read VDD at every corner, and ``test_passmux`` checks it.
    * - R8
      - serious
      - The pass mux is slowest in the cold, while the CI slow corner was hot, and the characteriser read only the locked corners.
      - The CI slow corner is slow_1p08V_m40C, which is in the locked limits. ``make temps`` adds the other three.
-     - ``test_config`` reads corners from a configuration and from the file it includes, refuses a corner defined twice, and ``culvert characterize`` writes one Liberty per corner it reads. ``make check`` builds and signs off ``lib/culvert_slow_1p08V_m40C.lib``. ``make temps`` is step 7 and stands in ``signoff/pending``.
+     - ``test_config`` reads corners from a configuration and from the file it includes, refuses a corner defined twice, and ``culvert characterize`` writes one Liberty per corner it reads. ``make check`` builds and signs off ``lib/culvert_slow_1p08V_m40C.lib``, which now holds culvert_mux2p_1. The passmux bench runs mux2p_delay_ratio at -40, 27 and 125 C on both CI corners (14.51, 6.42 and 3.09 at slow_1p08V_m40C). ``make temps`` is step 7 and stands in ``signoff/pending``.
    * - R9
      - serious
      - Neither LVS fault could fail LVS: the router's own grid check would stop the patched build, and CMake in a copied build folder compiles the original sources.
@@ -309,6 +309,36 @@ culvert_einvn_8, culvert_mux2_4 and culvert_mux4_1 are built and in the tiny blo
      - culvert_mux4_1's datasheet came out at 81 lines from the title down, over the page of 72, with seven pins, twelve arc rows and three study rows.
      - The limits (max load, max slew) close the pin table instead of a table of their own, and the arcs that every column takes without when share one note. The study rows' descriptions fit one line each.
      - ``culvert datasheet`` refuses a sheet over the page, so ``make library`` fails on one. ``test_datasheet`` holds the three tables of the synthetic page. culvert_mux4_1's sheet is 72 lines from the title down.
+
+Pass-mux study
+--------------
+
+culvert_mux2p_1 and the passmux bench are built, and the cell is in the tiny block as ``off_b_mux``. The figures are from ``make library`` and ``signoff run signoff/culvert.toml`` on this tree (``doc/studies/passmux.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 30 32
+
+   * - id or repair
+     - failing case
+     - fix
+     - covered by
+   * - R25
+     - A pending row for the stretch row ``mux2p_delay_ratio`` fails the run, because nothing fails under it.
+     - Only the three binding rows stood as ``culvert:spec:`` rows, and they left ``signoff/pending`` with this step because they are met. The missed stretch aim stands as ``brief:aim:mux2p_delay`` with its value at each corner.
+     - ``signoff run`` ends with no ``culvert:spec:mux2p`` row and the stretch row printed as a note.
+   * - R26
+     - The margin read N 10 ns after the edge, which measures the slow tail below threshold.
+     - The locked margin is taken on the DC level with NB held, and the 10 ns level is reported beside it.
+     - ``signoff run`` spec: internal_high_v 0.621 V at 10 ns and internal_high_dc_v 0.852 V at slow_1p08V_m40C and -40 C, margin 0.355 V. ``test_passmux`` holds the 10 ns level under the DC one and the DC level against the pass device alone.
+   * - R29
+     - The plan's candidate misses the state power row, mostly from the off PMOS of its output inverter.
+     - The output inverter is part of the sizing. The built cell keeps the kit's 0.74 / 1.12 um output inverter and narrows the restoring PMOS to 0.30 um, and the bench prints the A1 driver's power as the branch leakage.
+     - The sizing table of the study (seven sizings at schematic level and two drawn cells after extraction). ``signoff run`` spec: mux2p_state_power_ratio 1.285 at typ_1p20V_27C and 1.268 at slow_1p08V_m40C, 125 C (at most 1.5). ``test_passmux`` repeats the state and branch power from a fresh operating point.
+   * - settle time
+     - culvert_mux2p_1's rising arcs at slow_1p08V_m40C take over 2 ns at 10 fF, longer than the arc deck's settle time of 1 ns plus 15 kOhm times the load, so the output stood short of the rail at the middle of the window and the characteriser stopped. A first retry loop wrote its comparisons with < and >, which ngspice's control language reads as redirection, and ran without end.
+     - A point whose output has not settled runs again with four times the settle time, at most three times. The comparisons are written ``lt`` and ``ge``, and the count is also in the loop's own condition.
+     - ``test_deck``: the deck text, no ``let`` with < or >, a follower of 5 ns that settles after a retry and one of 1 us that stops after three retries for each point. ``make library`` characterises culvert_mux2p_1 at both CI corners and ``signoff run`` arcs passes on it.
 
 Release 1 status
 ----------------

@@ -229,6 +229,10 @@ A cell is named ``culvert_FUNCTION_DRIVE``. Pin names follow the kit, so that a 
      - A0, A1, A2, A3, S0, S1, X
      - X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)
      - two select inverters 0.64 / 1.00, four gated stacks of 0.74 / 1.30, transmission gates 0.74 / 1.30, output inverter 0.98 / 1.82
+   * - culvert_mux2p_1
+     - A0, A1, S, X
+     - X = S ? A1 : A0
+     - select inverter 0.50 / 0.80, NMOS pass devices 0.98, restoring inverter 0.98 / 0.30, PMOS restorer 0.30, output inverter 0.74 / 1.12
    * - culvert_tiehi
      - L_HI
      - L_HI = 1
@@ -263,6 +267,8 @@ The Z pin sits on the second Z column, on track 3, whose position lies within 0.
 culvert_mux2_4 is 17 sites (8.16 um). Each branch is ``rail | select | x | data | X_N | data | x | select | rail``, two stacks in parallel with the data devices at X_N, and the two branches share a rail column. X_N passes the rail columns on tracks 3 and 7, whose contacts stop on track 2 and on tracks 8 to 10, and links its bands in the last rail column before the output inverter. Route hints put S_N on Metal1 track 4, X_N on poly track 5 and X on Metal1 track 5.
 
 culvert_mux4_1 is 24 sites (11.52 um). From left to right it places the S0 inverter, the A0 and A1 stacks onto LOW, the A2 and A3 stacks onto HIGH, the S1 inverter, an empty gate column, the transmission gates on S1 with XB between them, an empty gate column and the output inverter. A stack pair is ``rail | data | x | select | LOW | select | x | data | rail``, and the stacks and both inverters share their rail columns, so the select gates of each pair are split with S0 in one band and S0_N in the other, and so are the transmission gates with S1 and S1_N. With poly and Metal1 alone the router left S0, S0_N or LOW unrouted at every placement tried (29 to 41 columns), so the ``.sym`` lets Metal2 run on tracks 9 and 10. Five ``contacts`` lines put NMOS contacts on track 2 only, and the router gives up without any one of them, so like culvert_mux2_1 the cell depends on the router's tie-breaks.
+
+culvert_mux2p_1 is 11 sites (5.28 um). From left to right it places the output inverter and the restoring inverter around a shared rail column, an empty gate column, the pass devices in one diffusion run ``A1 | S | N | S_N | A0`` with the restorer above the A1 device, an empty gate column and the select inverter. Gate column 7 carries S on the NMOS band and NB on the PMOS band. PMOS devices narrower than 0.30 um hold no diffusion contact in our band, which sets the restoring PMOS and the restorer. Its sizing is in ``doc/studies/passmux.rst``.
 
 Each logic cell's function is written in ``cells/NAME/NAME.function`` (for example ``X = (!S & A0) | (S & A1)``, and for a three-state output a second line such as ``Z.three_state = TE_B``). The Liberty and Verilog functions are taken from that file, never from the schematic or the layout, so a wrong schematic cannot agree with its own views. The characteriser stops when an input or output of the schematic has no place in the function.
 
@@ -347,7 +353,7 @@ Some three-state delays of culvert_ebufn_4 are negative, and they are physical. 
 
 The fall energy of an inverting stage can be negative at the middle grid point, because the rising input returns charge to VDD through the PMOS gate capacitance. The rise and fall energies of a pin together are what the supplies give over a whole cycle.
 
-One ngspice process runs one side state of one arc at one corner and sweeps its grid points in a ``.control`` loop, in its own folder under ``build/characterize/``, with ``num_threads=1``. ``-j`` sets how many run at once (the number of cores by default), and a line is printed as each finishes. A failed measure, an output that has not settled within 1 % of its rail at the end of a half of the run, or a missing grid point stops the run with the cell, the arc and the corner, and no Liberty is written.
+One ngspice process runs one side state of one arc at one corner and sweeps its grid points in a ``.control`` loop, in its own folder under ``build/characterize/``, with ``num_threads=1``. ``-j`` sets how many run at once (the number of cores by default), and a line is printed as each finishes. Each half of an arc's run lasts 1 ns plus 15 kOhm times the load after the input edge. Where the output has not settled within 1 % of its rail by then, the point runs again with four times that settle time, at most three times, which culvert_mux2p_1's rising arcs need in the cold. A failed measure, an output that has still not settled, or a missing grid point stops the run with the cell, the arc and the corner, and no Liberty is written.
 
 Cells without logic
 ~~~~~~~~~~~~~~~~~~~

@@ -24,7 +24,7 @@ module tiny (a, b, select, enable, pick, y, picked);
     // and select = 1, and the parking driver pulls the bus low while enable = 0.
     culvert_inv_2  select_inverter (.A(select), .Y(select_n));
     culvert_mux2_1 off_a_mux (.A0(one), .A1(select), .S(enable), .X(off_a));
-    culvert_mux2_1 off_b_mux (.A0(one), .A1(select_n), .S(enable), .X(off_b));
+    culvert_mux2p_1 off_b_mux (.A0(one), .A1(select_n), .S(enable), .X(off_b));
     culvert_buf_4  off_a_buffer (.A(off_a), .X(off_a_buffered));
     culvert_buf_4  off_b_buffer (.A(off_b), .X(off_b_buffered));
     // The parking drivers' enable comes through the select input of a strong mux.

@@ -82,8 +82,11 @@ std::map<std::string, std::string> arc_drives(const DeckSetup& setup, const std:
 
 // The loop over grid points, up to the transient of one point. After t1 each point runs the given
 // number of pin edges, each followed by the settle time.
+// With a settled condition, a point whose output has not settled runs again with four times the settle
+// time, at most kSettleRetries times, and the last run stands for the level checks of the reader.
 void loop_head(std::ostringstream& deck, const std::vector<std::pair<int, int>>& points, const TableGrid& grid,
-               int edges, const std::string& settle, const std::string& first_edge = "100e-12") {
+               int edges, const std::string& settle, const std::string& first_edge = "100e-12",
+               const std::string& settled = "") {
     deck << ".control\n"
          << "set num_threads=1\n"
          << "compose slew_index values";
@@ -106,26 +109,48 @@ void loop_head(std::ostringstream& deck, const std::vector<std::pair<int, int>>&
          << "  let ramp = slew / 0.6\n"
          << "  let settle = " << settle << "\n"
          << "  let t1 = " << first_edge << "\n"
-         << "  let t2 = t1 + ramp + settle\n"
-         << "  let tstop = " << (edges == 2 ? "t2 + ramp + settle" : "t2") << "\n"
-         << "  let step = (20e-12 + 1e3 * load) / 10\n"
-         << "  if ramp / 10 < step\n"
-         << "    let step = ramp / 10\n"
-         << "  end\n"
-         << "  if step > 10e-12\n"
-         << "    let step = 10e-12\n"
-         << "  end\n"
-         << "  if step < 1e-12\n"
-         << "    let step = 1e-12\n"
-         << "  end\n"
          << "  let i = slew_index[k]\n"
-         << "  let j = load_index[k]\n"
-         << "  alterparam t1 = $&t1\n"
-         << "  alterparam ramp = $&ramp\n"
-         << "  alterparam t2 = $&t2\n"
-         << "  alterparam load = $&load\n"
-         << "  reset\n"
-         << "  tran $&step $&tstop 0 $&step\n";
+         << "  let j = load_index[k]\n";
+    const std::string indent = settled.empty() ? "  " : "    ";
+    if (!settled.empty())
+        deck << "  let tries = 0\n"
+             << "  let settling = 1\n"
+             << "  while settling & (tries le " << kSettleRetries << ")\n";
+    deck << indent << "let t2 = t1 + ramp + settle\n"
+         << indent << "let tstop = " << (edges == 2 ? "t2 + ramp + settle" : "t2") << "\n"
+         << indent << "let step = (20e-12 + 1e3 * load) / 10\n"
+         << indent << "if ramp / 10 < step\n"
+         << indent << "  let step = ramp / 10\n"
+         << indent << "end\n"
+         << indent << "if step > 10e-12\n"
+         << indent << "  let step = 10e-12\n"
+         << indent << "end\n"
+         << indent << "if step < 1e-12\n"
+         << indent << "  let step = 1e-12\n"
+         << indent << "end\n"
+         << indent << "alterparam t1 = $&t1\n"
+         << indent << "alterparam ramp = $&ramp\n"
+         << indent << "alterparam t2 = $&t2\n"
+         << indent << "alterparam load = $&load\n"
+         << indent << "reset\n"
+         << indent << "tran $&step $&tstop 0 $&step\n";
+    if (settled.empty())
+        return;
+    // The flag that ends the loop is set in the transient's plot, which stays current for the measures.
+    // The count in the loop's own condition also ends it where a failed run leaves the flag unreadable.
+    // Comparisons are written lt and ge, because < and > redirect output in ngspice's control language.
+    deck << "    let settle_last = tstop - step\n"
+         << "    " << settled << "\n"
+         << "    if settle_ok | (tries ge " << kSettleRetries << ")\n"
+         << "      let settling = 0\n"
+         << "    else\n"
+         << "      destroy all\n"
+         << "      setplot const\n"
+         << "      let settle = settle * 4\n"
+         << "      echo \"settle again $&i $&j\"\n"
+         << "      let tries = tries + 1\n"
+         << "    end\n"
+         << "  end\n";
 }
 
 void loop_tail(std::ostringstream& deck) {
@@ -188,7 +213,14 @@ std::string arc_deck_text(const DeckSetup& setup, const ArcDeck& arc) {
              << count << " targ " << out << " val=" << (rising ? high : low) << " " << edge << "=" << count << "\n";
     };
 
-    loop_head(deck, arc.points, arc.grid, 2, "1e-9 + 15e3 * load");
+    // A pass-transistor cell in the cold can take longer than the settle time to swing, so the point
+    // runs again with a longer one.
+    const std::string middle = number(arc.positive ? vdd : 0), start = number(arc.positive ? 0 : vdd);
+    const std::string tolerance = number(0.01 * vdd);
+    loop_head(deck, arc.points, arc.grid, 2, "1e-9 + 15e3 * load", "100e-12",
+              "meas tran settle_middle find " + out + " at=$&t2\n    meas tran settle_end find " + out +
+                  " at=$&settle_last\n    let settle_ok = (abs(settle_middle - " + middle + ") lt " + tolerance +
+                  ") & (abs(settle_end - " + start + ") lt " + tolerance + ")");
     deck << "  meas tran delay_first trig " << in << " val=" << half << " rise=1 targ " << out << " val=" << half << " "
          << first << "=1\n"
          << "  meas tran delay_second trig " << in << " val=" << half << " fall=1 targ " << out << " val=" << half

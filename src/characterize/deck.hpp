@@ -11,6 +11,9 @@
 namespace culvert {
 
 // What every deck of one cell at one corner shares.
+// Times that an arc deck's point runs again with four times the settle time when its output has not settled.
+constexpr int kSettleRetries = 3;
+
 struct DeckSetup {
     std::string pdk_root;              // holds ihp-sg13g2
     std::string netlist;               // build/extracted/NAME.spice, as an absolute path

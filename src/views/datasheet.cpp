@@ -659,6 +659,12 @@ std::string significant(double value) {
     if (value == 0 || !std::isfinite(value))
         return value == 0 ? "0" : fixed(value, 3);
     int exponent = static_cast<int>(std::floor(std::log10(std::fabs(value))));
+    // Under a thousandth the digits go in an exponent, so a tiny figure stays as short as the others.
+    if (exponent < -3) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.2e", value);
+        return text;
+    }
     const double scale = std::pow(10.0, exponent - 2);
     const double rounded = std::round(value / scale) * scale;
     exponent = static_cast<int>(std::floor(std::log10(std::fabs(rounded))));
@@ -1009,18 +1015,47 @@ SpecPart spec_part(const DatasheetInputs& inputs) {
     for (const SpecRow& row : inputs.specs) {
         if (row.cell != inputs.cell)
             continue;
-        std::vector<std::string> figures;
+        std::vector<const SpecValue*> values;
         for (const SpecValue& value : inputs.values)
             if (value.row == row.name) {
-                figures.push_back(significant(value.value) + (value.unit.empty() ? "" : " " + value.unit) + " (" +
-                                  place_words(value.where, corners) + ")");
+                values.push_back(&value);
                 add_once(part.files, value.file);
                 add_once(netlists, netlist_words(value.netlist));
             }
-        if (figures.empty())
+        if (values.empty())
             throw Error(inputs.config_path + ": spec row " + row.name + " of " + inputs.cell +
                         " has no figure in the values files given with --figures");
-        rows.push_back(cells_of({row.name, limit_text(row), joined(figures)}));
+        auto words = [&](const SpecValue& value) {
+            return significant(value.value) + (value.unit.empty() ? "" : " " + value.unit) + " (" +
+                   place_words(value.where, corners) + ")";
+        };
+        // A row run at more places than the two corners gives its least and greatest figure, to keep
+        // the table inside the page.
+        // Two figures at one temperature share it ("1.29 and 1.27 (typical and slow, 125 °C)").
+        auto split_place = [&](const SpecValue& value) {
+            const std::string place = place_words(value.where, corners);
+            const std::size_t comma = place.find(", ");
+            return comma == std::string::npos ? std::make_pair(place, std::string())
+                                              : std::make_pair(place.substr(0, comma), place.substr(comma + 2));
+        };
+        std::string figures;
+        if (values.size() == 2 && !split_place(*values[0]).second.empty() &&
+            split_place(*values[0]).second == split_place(*values[1]).second) {
+            const std::string unit = values[0]->unit.empty() ? "" : " " + values[0]->unit;
+            figures = significant(values[0]->value) + unit + " and " + significant(values[1]->value) + unit + " (" +
+                      split_place(*values[0]).first + " and " + split_place(*values[1]).first + ", " +
+                      split_place(*values[0]).second + ")";
+        } else if (values.size() <= 2) {
+            std::vector<std::string> each;
+            for (const SpecValue* value : values)
+                each.push_back(words(*value));
+            figures = joined(each);
+        } else {
+            const auto [least, greatest] = std::minmax_element(
+                values.begin(), values.end(), [](const SpecValue* a, const SpecValue* b) { return a->value < b->value; });
+            figures = words(**least) + " to " + words(**greatest);
+        }
+        rows.push_back(cells_of({row.name, limit_text(row), figures}));
         described.push_back(filled(row.name + ": " + (row.about.empty() ? row.figure : row.about), "- ", "  "));
         stretch = stretch || row.stretch;
     }

@@ -234,6 +234,8 @@ struct CasePages {
 BOOST_AUTO_TEST_CASE(three_significant_digits) {
     BOOST_TEST(significant(0.362528) == "0.363");
     BOOST_TEST(significant(0.0012345) == "0.00123");
+    BOOST_TEST(significant(0.00099949) == "9.99e-04");
+    BOOST_TEST(significant(1.0477e-7) == "1.05e-07");
     BOOST_TEST(significant(12.449) == "12.4");
     BOOST_TEST(significant(9.996) == "10.0");
     BOOST_TEST(significant(246.339) == "246");
@@ -362,6 +364,35 @@ BOOST_AUTO_TEST_CASE(unconditional_non_unate_arc_is_taken) {
     BOOST_TEST((row_cells(text, "S to X fall")[0] == "0.483"));
     BOOST_TEST(count_of(text, "S to X rise") == 1u);
     BOOST_TEST(holds(flat(text), "S to X has arcs with when. Every column takes the arc without when."), text);
+}
+
+// A row run at more than two places gives its least and greatest figure, whatever their order.
+BOOST_AUTO_TEST_CASE(row_at_many_places_gives_its_range) {
+    for (const bool reversed : {false, true}) {
+        Synthetic synthetic;
+        std::vector<SpecValue> values = {spec_value("mux2_demo", "typ_1p20V_27C temp=-40", 3.5),
+                                         spec_value("mux2_demo", "slow_1p08V_m40C temp=-40", 14.5),
+                                         spec_value("mux2_demo", "typ_1p20V_27C temp=125", 1.9)};
+        if (reversed)
+            std::reverse(values.begin(), values.end());
+        synthetic.inputs.values = values;
+        const std::string text = synthetic.page();
+        BOOST_TEST(holds(flat(text), "1.90 nA (typical, 125 °C) to 14.5 nA (slow, -40 °C)"), text);
+        BOOST_TEST(!holds(text, "3.50 nA"), text);
+        BOOST_TEST(page_overflow(text).empty());
+    }
+}
+
+// Two figures at one temperature name it once, and two at different temperatures each their own.
+BOOST_AUTO_TEST_CASE(figures_at_one_temperature_share_it) {
+    Synthetic synthetic;
+    synthetic.inputs.values = {spec_value("mux2_demo", "typ_1p20V_27C temp=125", 9.02),
+                               spec_value("mux2_demo", "slow_1p08V_m40C temp=125", 1.04)};
+    const std::string text = synthetic.page();
+    BOOST_TEST(holds(flat(text), "9.02 nA and 1.04 nA (typical and slow, 125 °C)"), text);
+
+    Synthetic apart;
+    BOOST_TEST(holds(flat(apart.page()), "8.57 nA (typical, 125 °C) and 1.86 nA (slow, -40 °C)"));
 }
 
 // Two pins whose arcs every column takes without when share one note.
@@ -501,7 +532,7 @@ BOOST_AUTO_TEST_CASE(three_state_page) {
     BOOST_TEST(row_cells(text, "TE_B to Z enable rise").size() == 9u);
 
     BOOST_TEST((row_cells(text, "ebufn4_highz") ==
-                std::vector<std::string>{"at most 50 nA", "8.57 nA (typical, 125 °C) and 1.86 nA (slow, 125 °C)"}),
+                std::vector<std::string>{"at most 50 nA", "8.57 nA and 1.86 nA (typical and slow, 125 °C)"}),
                text);
     BOOST_TEST(holds(flat(text), "signoff sim gives on the extracted netlist."), text);
     BOOST_TEST(holds(text.substr(0, text.find("\n\n")), kSheetCases + "values_good.csv"), text);

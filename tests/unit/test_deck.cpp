@@ -3,9 +3,15 @@
 
 #include "support.hpp"
 
+#include <filesystem>
+#include <regex>
+#include <sstream>
 #include <string>
 
+#include <unistd.h>
+
 #include "characterize/deck.hpp"
+#include "characterize/pool.hpp"
 
 using namespace culvert;
 using namespace culvert::testing;
@@ -32,6 +38,13 @@ ArcDeck a0_arc() {
     arc.grid = TableGrid::for_drive(1);
     arc.title = "culvert_mux2_1 A0 to X";
     return arc;
+}
+
+int count_of_retries(const std::string& log) {
+    int retries = 0;
+    for (std::size_t at = log.find("settle again"); at != std::string::npos; at = log.find("settle again", at + 1))
+        ++retries;
+    return retries;
 }
 
 }  // namespace
@@ -70,6 +83,74 @@ BOOST_AUTO_TEST_CASE(negative_arc_swaps_output_edges) {
     BOOST_TEST(holds(deck, "meas tran delay_first trig v(a0) val=0.6 rise=1 targ v(x) val=0.6 fall=1\n"));
     BOOST_TEST(holds(deck, "meas tran transition_first trig v(x) val=0.96 fall=1 targ v(x) val=0.24 fall=1\n"));
     BOOST_TEST(holds(deck, "meas tran delay_second trig v(a0) val=0.6 fall=1 targ v(x) val=0.6 rise=1\n"));
+}
+
+// SETTLE RETRIES
+BOOST_AUTO_TEST_CASE(arc_deck_runs_a_slow_point_again) {
+    const std::string deck = arc_deck_text(mux_setup(), a0_arc());
+    BOOST_TEST(holds(deck, "  let tries = 0\n  let settling = 1\n  while settling & (tries le 3)\n"));
+    BOOST_TEST(holds(deck, "    let settle_ok = (abs(settle_middle - 1.2) lt 0.012) & (abs(settle_end - 0) lt 0.012)\n"));
+    BOOST_TEST(holds(deck, "    if settle_ok | (tries ge 3)\n"));
+    BOOST_TEST(holds(deck, "      let settle = settle * 4\n      echo \"settle again $&i $&j\"\n"));
+    BOOST_TEST(kSettleRetries == 3);
+
+    // In ngspice's control language < and > redirect the output of a let.
+    std::istringstream lines(deck);
+    for (std::string line; std::getline(lines, line);)
+        if (std::regex_search(line, std::regex("^\\s*let ")))
+            BOOST_TEST((line.find('<') == std::string::npos && line.find('>') == std::string::npos), line);
+
+    ArcDeck negative = a0_arc();
+    negative.positive = false;
+    BOOST_TEST(holds(arc_deck_text(mux_setup(), negative),
+                     "let settle_ok = (abs(settle_middle - 0) lt 0.012) & (abs(settle_end - 1.2) lt 0.012)\n"));
+}
+
+// A follower of 5 ns settles on the second or third run of its point, and one of 1 us stops after
+// the last retry with its output short of the rail.
+BOOST_AUTO_TEST_CASE(slow_follower_settles_and_stuck_one_stops) {
+    const std::string root = kit_tech_folder();
+    DeckSetup setup;
+    setup.pdk_root = root.substr(0, root.find("/ihp-sg13g2/"));
+    setup.netlist = source_path("tests/cases/deck/slow_follower.spice");
+    setup.ports = {"A", "X", "VDD", "VSS"};
+    setup.corner = {"typical", "tt", 1.2, 27};
+    ArcDeck arc;
+    arc.pin = "A";
+    arc.output = "X";
+    arc.positive = true;
+    arc.points = {{0, 0}, {0, 1}};
+    arc.grid = TableGrid::for_drive(1);
+
+    const std::filesystem::path folder =
+        std::filesystem::temp_directory_path() / ("culvert_settle_" + std::to_string(getpid()));
+    std::vector<Job> jobs;
+    for (const char* cell : {"slow_follower", "stuck_follower"}) {
+        setup.cell = cell;
+        arc.title = cell;
+        Job job;
+        job.folder = (folder / cell).string();
+        job.label = cell;
+        job.deck = arc_deck_text(setup, arc);
+        job.spiceinit = spiceinit_text(setup.pdk_root);
+        jobs.push_back(job);
+    }
+    const std::vector<std::string> logs = run_jobs(jobs, 2, [](const Job&, double) {});
+    BOOST_REQUIRE_EQUAL(logs.size(), 2u);
+
+    // The last three figures of a point line are the output at t1, t2 and the end.
+    auto levels = [](const std::string& log) {
+        std::smatch found;
+        BOOST_REQUIRE(std::regex_search(log, found, std::regex("point 0 0 .* (\\S+) (\\S+) (\\S+)\n")));
+        return std::vector<double>{std::stod(found[1]), std::stod(found[2]), std::stod(found[3])};
+    };
+    const std::vector<double> slow = levels(logs[0]), stuck = levels(logs[1]);
+    BOOST_TEST(std::abs(slow[1] - 1.2) < 0.012);
+    BOOST_TEST(std::abs(slow[2]) < 0.012);
+    BOOST_TEST(std::abs(stuck[1] - 1.2) > 0.5);
+    BOOST_TEST(count_of_retries(logs[0]) >= 1);
+    BOOST_TEST(count_of_retries(logs[1]) == 2 * kSettleRetries);
+    std::filesystem::remove_all(folder);
 }
 
 BOOST_AUTO_TEST_CASE(bad_arcs_fail) {

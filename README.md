@@ -9,13 +9,14 @@ culvert-mux is a library of multiplexers and tri-state bus drivers for IHP SG13G
 | culvert_mux2_1 | X = S ? A1 : A0 | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_mux2_4 | X = S ? A1 : A0, four times the output drive | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_mux4_1 | X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) | GDS, LEF, Liberty, Verilog, datasheet |
+| culvert_mux2p_1 | X = S ? A1 : A0, a pass-transistor mux with a level restorer | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_ebufn_4 | Z = A while TE_B = 0, else high-Z | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_einvn_8 | Z = !A while TE_B = 0, else high-Z | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_tiehi, culvert_tielo | L_HI = 1, L_LO = 0 | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_tap | ntap and ptap, also the row endcap | GDS, LEF, Liberty, Verilog, datasheet |
 | culvert_fill_1, culvert_fill_4 | rails, NWell and pSD | GDS, LEF, Liberty, Verilog, datasheet |
 
-Liberty is built at typ_1p20V_27C and slow_1p08V_m40C (`lib/`), Verilog models are in `verilog/`, and one datasheet a cell is in `doc/datasheets/`. Our benches are in `benches/`, among them the high-Z benches of culvert_ebufn_4 and culvert_einvn_8, the drive study of our drivers against the kit's (`doc/studies/drivers.rst`) and the mux study with its state leakage bench (`doc/studies/muxes.rst`). `doc/spec.rst` fixes the template, the rule-by-rule stack, the cells and the characterisation, `doc/design_review.rst` keeps the review findings with the tests that cover them, and `doc/budget.rst` has the measured build, characterisation and sign-off times.
+Liberty is built at typ_1p20V_27C and slow_1p08V_m40C (`lib/`), Verilog models are in `verilog/`, and one datasheet a cell is in `doc/datasheets/`. Our benches are in `benches/`, among them the high-Z benches of culvert_ebufn_4 and culvert_einvn_8, the drive study of our drivers against the kit's (`doc/studies/drivers.rst`) the mux study with its state leakage bench (`doc/studies/muxes.rst`) and the pass-mux study (`doc/studies/passmux.rst`). `doc/spec.rst` fixes the template, the rule-by-rule stack, the cells and the characterisation, `doc/design_review.rst` keeps the review findings with the tests that cover them, and `doc/budget.rst` has the measured build, characterisation and sign-off times.
 
 The cells of later releases, the corners of `make temps` and the bus selector block are listed in `signoff/pending` until they are built.
 
@@ -38,7 +39,7 @@ The datasheets show the figures of the specification rows that hold each cell, w
 
 ## Routed block
 
-`blocks/tiny` is a structural netlist of 26 cells that uses every row cell. Two 4-bit sources and a parking driver share a 4-bit three-state bus, one three-state driver of each per bit, and culvert_buf_4 drives each bit out. The drivers are culvert_ebufn_4, except bit 0 of source a, which goes through culvert_inv_2 and culvert_einvn_8. The enables are decoded so that exactly one driver of each bit is on, and culvert_mux2_4 drives the parking drivers' enable. culvert_mux4_1 picks one bus bit onto a fifth output.
+`blocks/tiny` is a structural netlist of 26 cells that uses every row cell. Two 4-bit sources and a parking driver share a 4-bit three-state bus, one three-state driver of each per bit, and culvert_buf_4 drives each bit out. The drivers are culvert_ebufn_4, except bit 0 of source a, which goes through culvert_inv_2 and culvert_einvn_8. The enables are decoded so that exactly one driver of each bit is on, by culvert_mux2_1 for source a and culvert_mux2p_1 for source b, and culvert_mux2_4 drives the parking drivers' enable. culvert_mux4_1 picks one bus bit onto a fifth output.
 
 | port | direction | function |
 |---|---|---|
