@@ -92,6 +92,8 @@ With the eleven cells of step 5 so far (culvert_mux2_4 and culvert_einvn_8 added
 
 With all twelve cells of step 5 (culvert_mux4_1 added), ``make library JOBS=8`` after the tools were built took 450 s on eight cores, of which ``culvert characterize`` printed 354 s for 240 ngspice runs. A unit test build ran beside it for under a minute. culvert_mux4_1 brings 166 of the runs, most of them short screening runs of its select arcs, so the total grew less than the count. The longest runs are still the full arcs of culvert_einvn_8 (99 s at the typical corner in this run). ``signoff run signoff/culvert.toml --only faults`` on that build took 120 s for the four faults. ``.ci/run`` on a clean clone of commit 9ffba64 with an empty HOME took 1054 s on eight cores and ended in SIGNOFF OPEN with only the three pass-mux rows of the lock open. It had 461 s of characterisation and 140 s for the faults check, while two schematic-level ngspice studies of the next step ran beside it, so the time is an upper bound.
 
+With culvert_mux2p_1 added (thirteen cells), ``make library JOBS=8`` took 516 s on eight cores with nothing else running, of which ``culvert characterize`` printed 386 s for 258 ngspice runs. culvert_mux2p_1's rising arcs at slow_1p08V_m40C take more than the first settle time and run their points again with longer ones, so its full arcs there took 36 to 39 s each. ``signoff run signoff/culvert.toml`` on that build took 262 s and ended in SIGNOFF PASS, with 151 s for the faults check. ``.ci/run`` on a clean clone of commit 421dad8 with an empty HOME took 885 s on eight cores, with 421 s of characterisation and 113 s for the faults check, and ended in SIGNOFF PASS. Short glue test runs of under ten seconds ran beside it.
+
 Characterisation
 ----------------
 

@@ -25,6 +25,30 @@ def read_figures(text, names):
     return figures
 
 
+# SIGNOFF SIM RUNS
+# The models, temperature and supply of a run.sp that signoff sim wrote for a bench.
+def run_settings(path):
+    assert path.is_file(), f"{path} is missing, run make figures"
+    text = path.read_text()
+    flags = re.MULTILINE | re.IGNORECASE
+    return {
+        "corner": set(re.findall(r"^\.lib\s+\S*/cornerMOSlv\.lib\s+(\S+)\s*$", text, flags)),
+        "temp": {float(value) for value in re.findall(rf"^\.temp\s+({NUMBER})\s*$", text, flags)},
+        "vdd": {float(value) for value in re.findall(rf"^\.param\s+vdd\s*=\s*({NUMBER})\s*$", text, flags)},
+    }
+
+
+def signoff_figures(path, names):
+    assert path.is_file(), f"{path} is missing, run make figures"
+    return read_figures(path.read_text(), names)
+
+
+def write(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
 # A wrdata file: rows of floats, each with exactly the given number of columns.
 def read_columns(path, count):
     rows = []

@@ -7,7 +7,7 @@ from itertools import product, zip_longest
 import pytest
 
 from layout_facts import REPO
-from spice_runs import NUMBER, check_run, pdk_root, read_figures, simulate
+from spice_runs import check_run, pdk_root, read_figures, run_settings, signoff_figures, simulate, write
 
 # The leakage bench places one copy of each mux per input state and reads all of them from a
 # single op. This deck places one copy and walks it through the states with alter, one op each.
@@ -80,21 +80,13 @@ def check_written(writer, bench):
 # SIGNOFF RUN
 # The figures are comparable only while signoff runs the bench at this deck's models, temperature and supply.
 def check_settings(path):
-    assert path.is_file(), f"{path} is missing, run make figures"
-    text = path.read_text()
-    flags = re.MULTILINE | re.IGNORECASE
-    found = {
-        "corner": set(re.findall(r"^\.lib\s+\S*/cornerMOSlv\.lib\s+(\S+)\s*$", text, flags)),
-        "temp": {float(value) for value in re.findall(rf"^\.temp\s+({NUMBER})\s*$", text, flags)},
-        "vdd": {float(value) for value in re.findall(rf"^\.param\s+vdd\s*=\s*({NUMBER})\s*$", text, flags)},
-    }
+    found = run_settings(path)
     expected = {"corner": {CORNER}, "temp": {TEMP}, "vdd": {VDD}}
     assert found == expected, f"{path} runs at {found}, expected {expected}"
 
 
 def signoff_leakage(path, mux):
-    assert path.is_file(), f"{path} is missing, run make figures"
-    figures = read_figures(path.read_text(), mux.figures)
+    figures = signoff_figures(path, mux.figures)
     return tuple(figures[name] for name in mux.figures)
 
 
@@ -180,12 +172,6 @@ CURRENTS = {"s000": 6.56258, "s001": 7.99504, "s010": 7.37187, "s011": 10.2018,
             "s100": 8.80308, "s101": 8.80441, "s110": 6.58803, "s111": 7.98683}
 
 
-def write(tmp_path, name, text):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
-
-
 # signoff log
 def test_good_log_reads(tmp_path):
     assert signoff_leakage(write(tmp_path, "run.log", GOOD), MUX21) == SIGNOFF
@@ -214,8 +200,8 @@ def test_missing_files_fail(tmp_path):
 
 # signoff settings
 SETTINGS = """* run at tt, 1.2 V, 125 C
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 125
 .param vdd=1.2
 .include cells.spice

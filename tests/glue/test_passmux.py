@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import pytest
 
 from layout_facts import REPO
-from spice_runs import NUMBER, check_run, pdk_root, read_figures, simulate
+from spice_runs import NUMBER, check_run, pdk_root, read_figures, run_settings, signoff_figures, simulate, write
 
 RUNS = REPO / "build/signoff/culvert.sim.passmux/spec/passmux"
 EXTRACTED = REPO / "build/extracted"
@@ -175,21 +175,9 @@ def header(corner):
 
 # The figures are comparable only while signoff runs the bench at this file's models, temperature and supply.
 def check_settings(path, corner):
-    assert path.is_file(), f"{path} is missing, run make figures"
-    text = path.read_text()
-    flags = re.MULTILINE | re.IGNORECASE
-    found = {
-        "corner": set(re.findall(r"^\.lib\s+\S*/cornerMOSlv\.lib\s+(\S+)\s*$", text, flags)),
-        "temp": {float(value) for value in re.findall(rf"^\.temp\s+({NUMBER})\s*$", text, flags)},
-        "vdd": {float(value) for value in re.findall(rf"^\.param\s+vdd\s*=\s*({NUMBER})\s*$", text, flags)},
-    }
+    found = run_settings(path)
     expected = {"corner": {corner.section}, "temp": {corner.temp}, "vdd": {corner.vdd}}
     assert found == expected, f"{path} runs at {found}, expected {expected}"
-
-
-def signoff_figures(path, names):
-    assert path.is_file(), f"{path} is missing, run make figures"
-    return read_figures(path.read_text(), names)
 
 
 # NETLISTS
@@ -524,12 +512,6 @@ Cw38 n nb 6.5333e-16
 LINES = subckt_lines(NETLIST, PASS_CELL)
 
 
-def write(tmp_path, name, text):
-    path = tmp_path / name
-    path.write_text(text)
-    return path
-
-
 # signoff log
 def test_good_logs_read(tmp_path):
     assert signoff_figures(write(tmp_path, "slow.log", SLOW_LOG), PASS_FIGURES) == SLOW
@@ -565,8 +547,8 @@ def test_missing_files_fail(tmp_path):
 
 # signoff settings
 SETTINGS = """* run at ss, 1.08 V, -40 C
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
 .temp -40
 .param vdd=1.08
 .include cells.spice
