@@ -239,7 +239,7 @@ State power at 125 C
 Delay and energy
 ~~~~~~~~~~~~~~~~
 
-Slowest delay at 10 fF in ps, and energy of one cycle in fJ.
+Slowest delay at 10 fF in ps, and energy of one cycle in fJ. The switching power at a toggle rate f is that energy times f, so 38 fJ is 3.8 uW at 100 MHz, and the thesis's power per MHz compares as the energy does.
 
 .. list-table::
    :header-rows: 1

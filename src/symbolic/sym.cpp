@@ -22,6 +22,19 @@ int parse_count(const std::string& word, const std::string& where) {
     throw Error(where + "'" + word + "' is not a whole number");
 }
 
+// Track numbers from words[first] on, in order, each at most once.
+std::vector<int> parse_tracks(const std::vector<std::string>& words, std::size_t first, const std::string& where) {
+    std::vector<int> tracks;
+    for (std::size_t k = first; k < words.size(); ++k) {
+        const int track = parse_count(words[k], where);
+        if (std::find(tracks.begin(), tracks.end(), track) != tracks.end())
+            throw Error(where + "track " + words[k] + " is given twice");
+        tracks.push_back(track);
+    }
+    std::sort(tracks.begin(), tracks.end());
+    return tracks;
+}
+
 }  // namespace
 
 SymCell read_sym(const std::string& path) {
@@ -70,13 +83,7 @@ SymCell parse_sym(const std::string& text, const std::string& source_name) {
                 continue;
             if (words[1] == "yes")
                 throw Error(where + "a metal2 line names the tracks that Metal2 may use, or says no");
-            for (std::size_t k = 1; k < words.size(); ++k) {
-                const int track = parse_count(words[k], where);
-                if (std::find(cell.metal2.begin(), cell.metal2.end(), track) != cell.metal2.end())
-                    throw Error(where + "track " + words[k] + " is given twice");
-                cell.metal2.push_back(track);
-            }
-            std::sort(cell.metal2.begin(), cell.metal2.end());
+            cell.metal2 = parse_tracks(words, 1, where);
         } else if (key == "device" && (words.size() == 4 || (words.size() == 5 && words[4] == "flip"))) {
             SymDevice device;
             device.name = words[1];
@@ -105,13 +112,7 @@ SymCell parse_sym(const std::string& text, const std::string& source_name) {
             if (words[2] != "n" && words[2] != "p")
                 throw Error(where + "band must be n or p, not '" + words[2] + "'");
             contacts.band = words[2][0];
-            for (std::size_t k = 3; k < words.size(); ++k) {
-                const int track = parse_count(words[k], where);
-                if (std::find(contacts.tracks.begin(), contacts.tracks.end(), track) != contacts.tracks.end())
-                    throw Error(where + "track " + words[k] + " is given twice");
-                contacts.tracks.push_back(track);
-            }
-            std::sort(contacts.tracks.begin(), contacts.tracks.end());
+            contacts.tracks = parse_tracks(words, 3, where);
             contacts.line = number;
             for (const SymContacts& other : cell.contacts)
                 if (other.column == contacts.column && other.band == contacts.band)
