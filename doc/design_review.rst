@@ -301,7 +301,7 @@ culvert_einvn_8, culvert_mux2_4 and culvert_mux4_1 are built and in the tiny blo
      - The enable deck now drives the output to its level, turns the driver off at 0.1 ns, parks the output at the other rail through a switch from 0.2 to 1.7 ns and turns the driver on at 2 ns. The second simulations of the enable energy and of the negative enable delay park the output the same way.
      - ``signoff run`` arcs passes on every item. The entry came out at 78.99 ps against signoff's 75.83 ps (4.2 %, allowed 5 %). ``test_deck`` holds the parking phase and the measures that start at 1.8 ns, and ``test_three_state_figures`` and ``test_negative_delays`` pass with the parked decks.
    * - culvert_mux4_1
-     - Two stack-mux stages in 29 columns did not route on poly and Metal1: S1 was still unrouted after 50 rip-up passes, and also at 31, 35 and 41 columns. The placement of the landed cell, a stack pair on S0, transmission gates on S1 and an output inverter in 31 columns, did not route on poly and Metal1 either (LOW unrouted), nor with route hints and contact tracks in 800 random trials.
+     - Two stack-mux stages in 29 columns did not route on poly and Metal1: S1 was still unrouted after 50 rip-up passes, and also at 31, 35 and 41 columns. The placement of the landed cell, a stack pair on S0, transmission gates on S1 and an output inverter in 31 columns, did not route on poly and Metal1 either (LOW unrouted), nor in about ten further runs with route hints and contact tracks, which left S0, S0_N, S1, S1_N or XB unrouted.
      - The router gained Metal2 and Via1. A ``metal2`` line names the tracks on which Metal2 may run, horizontally only. A Via1 node carries the Metal1 pad of a pin, so two vias on neighbouring tracks are refused. The compactor keeps M2.b and V1.b, and the LEF writes the Metal2 of other nets as OBS. culvert_mux4_1 uses tracks 9 and 10 and is 24 sites.
      - ``test_metal2`` (the line, the grid's tracks and prices, neighbouring vias refused and wires allowed, M2.b and V1.b just under the limit, a rule file without Mn_b, every Via1 of culvert_mux4_1 enclosed, its Metal2 on its tracks and in OBS). ``signoff run`` drc, lvs, abutment and the routed block on the cell.
 

@@ -266,7 +266,7 @@ The Z pin sits on the second Z column, on track 3, whose position lies within 0.
 
 culvert_mux2_4 is 17 sites (8.16 um). Each branch is ``rail | select | x | data | X_N | data | x | select | rail``, two stacks in parallel with the data devices at X_N, and the two branches share a rail column. X_N passes the rail columns on tracks 3 and 7, whose contacts stop on track 2 and on tracks 8 to 10, and links its bands in the last rail column before the output inverter. Route hints put S_N on Metal1 track 4, X_N on poly track 5 and X on Metal1 track 5.
 
-culvert_mux4_1 is 24 sites (11.52 um). From left to right it places the S0 inverter, the A0 and A1 stacks onto LOW, the A2 and A3 stacks onto HIGH, the S1 inverter, an empty gate column, the transmission gates on S1 with XB between them, an empty gate column and the output inverter. A stack pair is ``rail | data | x | select | LOW | select | x | data | rail``, and the stacks and both inverters share their rail columns, so the select gates of each pair are split with S0 in one band and S0_N in the other, and so are the transmission gates with S1 and S1_N. With poly and Metal1 alone the router left S0, S0_N or LOW unrouted at every placement tried (29 to 41 columns), so the ``.sym`` lets Metal2 run on tracks 9 and 10. Five ``contacts`` lines put NMOS contacts on track 2 only, and the router gives up without any one of them, so like culvert_mux2_1 the cell depends on the router's tie-breaks.
+culvert_mux4_1 is 24 sites (11.52 um). From left to right it places the S0 inverter, the A0 and A1 stacks onto LOW, the A2 and A3 stacks onto HIGH, the S1 inverter, an empty gate column, the transmission gates on S1 with XB between them, an empty gate column and the output inverter. A stack pair is ``rail | data | x | select | LOW | select | x | data | rail``, and the stacks and both inverters share their rail columns, so the select gates of each pair are split with S0 in one band and S0_N in the other, and so are the transmission gates with S1 and S1_N. With poly and Metal1 alone the router left a select net or LOW unrouted at every placement tried (29 to 41 columns), so the ``.sym`` lets Metal2 run on tracks 9 and 10. Five ``contacts`` lines put NMOS contacts on track 2 only, and the router gives up without any one of them, so like culvert_mux2_1 the cell depends on the router's tie-breaks.
 
 culvert_mux2p_1 is 11 sites (5.28 um). From left to right it places the output inverter and the restoring inverter around a shared rail column, an empty gate column, the pass devices in one diffusion run ``A1 | S | N | S_N | A0`` with the restorer above the A1 device, an empty gate column and the select inverter. Gate column 7 carries S on the NMOS band and NB on the PMOS band. PMOS devices narrower than 0.30 um hold no diffusion contact in our band, which sets the restoring PMOS and the restorer. Its sizing is in ``doc/studies/passmux.rst``.
 

@@ -35,7 +35,7 @@ pin A2 11
 pin A3 17
 pin S1 19
 pin X 30
-# Poly and Metal1 alone leave S0, S0_N or LOW unrouted at 29 to 41 columns. Metal2 is kept to the two
+# Poly and Metal1 alone leave a select net or LOW unrouted at 29 to 41 columns. Metal2 is kept to the two
 # top tracks, so that a block router reaches every pin from below on its Metal2 track.
 metal2 9 10
 # NMOS contacts on track 2 only leave track 3 free in those columns. Each of these five lines is

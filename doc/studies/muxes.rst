@@ -28,7 +28,7 @@ culvert_mux4_1 selects one of A0 to A3 by S1 and S0, as sg13g2_mux4_1 does. Two 
      - 58.0608
      - sg13g2_mux4_1, 10.08 x 3.78, 38.1024
 
-culvert_mux4_1 is 24 sites. On poly and Metal1 alone the router left S0, S0_N or LOW unrouted at every placement we tried, from 29 to 41 columns. Its ``.sym`` therefore lets Metal2 run on tracks 9 and 10, and the LEF carries that Metal2 as OBS. In our search for a placement, Metal2 on tracks 2, 9 and 10 also gave 24 sites, and Metal2 on every signal track gave 25 to 28 sites with an earlier order of the stages. The two top tracks therefore cost no width, and they leave each pin column free on Metal2 below track 8. The width goes to the Metal1 jogs and via pads in the diffusion columns between the split select gates.
+culvert_mux4_1 is 24 sites. On poly and Metal1 alone the router left a select net or LOW unrouted at every placement we tried, from 29 to 41 columns. Its ``.sym`` therefore lets Metal2 run on tracks 9 and 10, and the LEF carries that Metal2 as OBS. In our search for a placement, Metal2 on tracks 2, 9 and 10 also gave 24 sites, and Metal2 on every signal track gave 25 to 28 sites with an earlier order of the stages. The two top tracks therefore cost no width, and they leave each pin column free on Metal2 below track 8. The width goes to the Metal1 jogs and via pads in the diffusion columns between the split select gates.
 
 Testbench
 ---------
