@@ -135,9 +135,9 @@ Characterisation
      - 96.7 s
      - 36.8 s
 
-A full 7 x 7 arc of culvert_mux2_1 takes about 10 s on one core and one of culvert_inv_2 about 5 s. The A arc of culvert_ebufn_4 takes about 19 s, because its load index goes to 1.2 pF and the settle time grows with the load. An enable run takes about 10 s and a disable run under 2 s, because it runs only the seven slews with no load. All cores help less than the count suggests, because the screens must finish before the grouped arcs start, and the last arcs of the second phase run alone.
+A full 7 x 7 arc of culvert_mux2_1 takes about 10 s on one core and one of culvert_inv_2 about 5 s. The A arc of culvert_ebufn_4 takes about 19 s, because its load index goes to 1.2 pF and the settle time grows with the load. An enable run takes about 10 s and a disable run under 2 s, because it runs only the seven slews with no load. In those runs all cores helped less than the count suggests, because the screens had to finish before the grouped arcs started, and the last arcs of the second phase ran alone.
 
-The plan budgets 15 minutes on 2 cores for the release 2 cells at two corners, from about 50 full arcs after screening at 32 s each. At the 10 s that our mux arcs take, 50 arcs need about 500 s of one core, or about 4 minutes on two, and twice that if the wider cells' arcs take twice as long. Screens add under 1 s each. So the budget holds with room to spare, as far as these cells can tell. culvert_mux4_1, now built, has six when groups on its select arcs (four on S0 and two on S1) and none on its data arcs.
+The plan budgets 15 minutes on 2 cores for the release 2 cells at two corners, from about 50 full arcs after screening. Screening has gone, because a group written from one member missed its slowest member away from the screened points. Every side state now runs the whole grid, which with thirteen cells is 218 ngspice runs, 128 of them the arcs of culvert_mux4_1's 64 side states at the two corners. ``make library JOBS=8`` on 2026-12-20, with the glue test of the when groups running beside it, printed 1994 s for ``culvert characterize``, and its runs added up to 15252 s. The budget is therefore not kept on two cores and stands in ``signoff/pending`` as ``brief:budget:characterisation``. culvert_mux4_1 has eight when groups on its select arcs (six on S0 and two on S1) and none on its data arcs, and culvert_mux2_4 has two on each of its three pins.
 
 Fault runs
 ----------

@@ -63,8 +63,8 @@ First review
    * - R10
      - serious
      - Characterising every side state of mux4_1 would take about 89 minutes of CI on 2 cores.
-     - Screening at two grid points, ``num_threads=1`` in every deck.
-     - ``test_screen`` groups screened states (the slowest leads with the states given in every order, the 5 % edge, members near each other), ``test_deck`` finds ``num_threads=1`` in the deck, and ``doc/budget.rst`` gives the measured characterisation time with two cores and with all of them.
+     - ``num_threads=1`` in every deck. Every side state runs the whole grid (R15), so the budget of 15 minutes on 2 cores is not kept and stands in ``signoff/pending`` as ``brief:budget:characterisation``.
+     - ``test_deck`` finds ``num_threads=1`` in the deck, and ``doc/budget.rst`` gives the measured characterisation time.
    * - R11
      - serious
      - With stand-in cells, pSD reaching the VDD edge met the tap's ntap in the flipped row, NMOS Activ sat too close to the tap's ptap, full-width tap strips broke NW.e and pSD.c1 at row ends, and strip contacts merged into bars.
@@ -133,8 +133,8 @@ These are the findings of the second round of the plan's review. Each names the 
    * - R15
      - serious
      - Keeping the larger value of near states needs every state run in full, and writing the slowest state alone hides the mux's fast select path from hold analysis.
-     - States are grouped at the screened points, each group gets one table from its slowest member and is written with ``when``, split by sense for a select pin.
-     - ``test_screen`` and the S arcs of culvert_mux2_1 in ``lib/`` (case 1 of the second review above). The characterisation time is in ``doc/budget.rst``.
+     - Every side state runs the whole grid. States within 5 % or 2 ps of each other at every point form a group, whose tables take the largest member figure at each point. Each group is written with ``when``, split by sense for a select pin.
+     - ``test_groups``, ``test_when_groups`` and the S arcs of culvert_mux2_1 in ``lib/`` (case 1 of the second review above). The characterisation time is in ``doc/budget.rst``.
    * - R16
      - moderate
      - ``tapcell -distance 15`` gives a checkerboard, so a per-row tap test fails on any block wider than about 17 um.
@@ -309,6 +309,10 @@ culvert_einvn_8, culvert_mux2_4 and culvert_mux4_1 are built and in the tiny blo
      - culvert_mux4_1's datasheet came out at 81 lines from the title down, over the page of 72, with seven pins, twelve arc rows and three study rows.
      - The limits (max load, max slew) close the pin table instead of a table of their own, and the arcs that every column takes without when share one note. The study rows' descriptions fit one line each.
      - ``culvert datasheet`` refuses a sheet over the page, so ``make library`` fails on one. ``test_datasheet`` holds the three tables of the synthetic page. culvert_mux4_1's sheet is 72 lines from the title down.
+   * - when groups
+     - culvert_mux4_1's S0 to X group at slow_1p08V_m40C was 6.5 % faster than its slowest member at the smallest slew and load.
+     - Groups are formed and written from every member's whole grid.
+     - ``test_when_groups``
 
 Pass-mux study
 --------------

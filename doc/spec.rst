@@ -309,7 +309,7 @@ Characterisation
    * - three-state output capacitance
      - charge through a source that ramps the output from VSS to VDD and back with the driver off, in every off state, averaged over the states
 
-An arc is characterised only in the side states where the output depends on its pin. Data arcs of a three-state output run with the driver on. Each side state is first screened at the middle grid point and at the largest slew and load. States whose delays all lie within 5 % of each other's at both points form a group. Each group gets one full table, its rise tables from the member slowest on the rising output edge and its fall tables from the one slowest on the falling edge. A group is written with ``when`` and its ``sdf_cond`` unless it is the only arc of its pin. The S arcs of culvert_mux2_1 are split by sense, so timing analysis takes the path through the select inverter for setup and the direct one for hold. Beside the groups of a pin stands one arc without a condition, as in the kit's Liberty, for tools that drop conditions. Each of its tables is the largest over the groups at every point, and it is ``non_unate`` where the groups differ in sense, so S rising to X rising is still timed. OpenSTA's ``write_sdf`` then writes one COND entry per group and one plain IOPATH.
+An arc is characterised only in the side states where the output depends on its pin. Data arcs of a three-state output run with the driver on. Every side state runs the whole grid. States whose delays lie within 5 % or 2 ps of each other's at every grid point, on both output edges, form a group. Each table of a group (delay, transition and energy) takes at every point the largest figure among its members, so the slowest member stands at each point, whichever member that is. A group is written with ``when`` and its ``sdf_cond`` unless it is the only arc of its pin. The S arcs of culvert_mux2_1 are split by sense, so timing analysis takes the path through the select inverter for setup and the direct one for hold. Beside the groups of a pin stands one arc without a condition, as in the kit's Liberty, for tools that drop conditions. Each of its tables is the largest over the groups at every point, and it is ``non_unate`` where the groups differ in sense, so S rising to X rising is still timed. OpenSTA's ``write_sdf`` then writes one COND entry per group and one plain IOPATH. ``tests/glue/test_when_groups.py`` simulates every member of each group again at the four corners and the middle point of the table, and the slowest must lie within 5 % or 2 ps of the group's table.
 
 A weak driver reaches max_transition before the end of its load index, and its limit is then set where the slew meets max_transition, at each corner apart. The release 1 culvert_ebufn_4 had 3.0 ns of slew at 1.2 pF at the typical corner and 4.5 ns at the slow one, and got 0.969 and 0.664 pF. The redrawn cell stays at 2.25 ns at 1.2 pF and the slow corner, so its limit is the end of the index. signoff does not judge max_capacitance. ``tests/glue/test_max_load.py`` loads culvert_ebufn_4 with the slow limit and drives its slowest input edge into the data and enable arcs. The worst output slew must lie within 5 % of max_transition for a limit inside the index, and under it (to 5 %) for one at its end. OpenSTA must find no slew or load violation at the limit of each corner and one at 10 % past it.
 

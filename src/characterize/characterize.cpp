@@ -14,7 +14,7 @@
 #include "characterize/deck.hpp"
 #include "characterize/measure.hpp"
 #include "characterize/pool.hpp"
-#include "characterize/screen.hpp"
+#include "characterize/groups.hpp"
 #include "netlist/cdl.hpp"
 #include "symbolic/sym.hpp"
 
@@ -35,7 +35,7 @@ struct CellPlan {
     std::vector<ArcStates> arcs;
 };
 
-enum class RunKind { Leakage, Screen, Full, Enable, Disable, OutputCapacitance };
+enum class RunKind { Leakage, Full, Enable, Disable, OutputCapacitance };
 
 struct Run {
     RunKind kind = RunKind::Leakage;
@@ -126,9 +126,7 @@ std::string run_label(const Run& run, const std::vector<CellPlan>& plans, const 
     } else {
         const ArcStates& arc = plan.arcs[run.arc];
         label += " " + arc.pin + " to " + arc.output + " (" + state_text(arc.states[run.state].inputs) + ")";
-        if (run.kind == RunKind::Screen)
-            label += " screen";
-        else if (run.kind == RunKind::Enable)
+        if (run.kind == RunKind::Enable)
             label += " enable";
         else if (run.kind == RunKind::Disable)
             label += " disable";
@@ -188,7 +186,7 @@ Job make_job(const Run& run, const std::vector<CellPlan>& plans, const std::vect
     deck.grid = plan.grid;
     deck.title = job.label;
     job.folder = (folder / (arc.pin + "_" + arc.output + (arc.positive ? "_positive" : "_negative") + "_state" +
-                            std::to_string(run.state) + (run.kind == RunKind::Screen ? "_screen" : "")))
+                            std::to_string(run.state)))
                      .string();
     job.deck = arc_deck_text(setup, deck);
     return job;
@@ -218,7 +216,6 @@ std::map<std::string, bool> with_pin(std::map<std::string, bool> side, const std
 
 struct Results {
     std::map<std::pair<std::size_t, std::size_t>, std::vector<double>> leakage;  // corner, cell; W per state
-    std::map<FullKey, std::vector<PointResult>> screens;
     std::map<FullKey, std::vector<PointResult>> fulls;
     std::map<FullKey, std::vector<EnableResult>> enables;
     std::map<FullKey, std::vector<DisableResult>> disables;
@@ -449,127 +446,100 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
         plans.push_back(plan_cell(options, name));
     const std::vector<Corner>& corners = config.corners;
 
-    // FIRST PHASE: LEAKAGE, SCREENS AND ARCS WITH ONE STATE
-    std::vector<Run> first;
+    // RUNS
+    // Every side state of a data arc runs the whole grid, so a group's tables can hold its slowest
+    // member at every point.
+    std::vector<Run> runs;
     for (std::size_t corner = 0; corner < corners.size(); ++corner)
         for (std::size_t cell = 0; cell < plans.size(); ++cell) {
-            first.push_back({RunKind::Leakage, corner, cell, 0, 0, {}});
+            runs.push_back({RunKind::Leakage, corner, cell, 0, 0, {}});
             const CellPlan& plan = plans[cell];
-            const int centre = plan.grid.centre();
-            const int last = static_cast<int>(plan.grid.slews.size()) - 1;
             for (std::size_t output = 0; output < plan.function.outputs.size(); ++output)
                 if (!plan.function.outputs[output].three_state.empty())
-                    first.push_back({RunKind::OutputCapacitance, corner, cell, output, 0, {}});
+                    runs.push_back({RunKind::OutputCapacitance, corner, cell, output, 0, {}});
             for (std::size_t arc = 0; arc < plan.arcs.size(); ++arc) {
                 const int count = static_cast<int>(plan.arcs[arc].states.size());
                 if (plan.arcs[arc].kind != ArcKind::Combinational) {
                     const bool enable = plan.arcs[arc].kind == ArcKind::ThreeStateEnable;
                     for (int state = 0; state < count; ++state)
-                        first.push_back({enable ? RunKind::Enable : RunKind::Disable, corner, cell, arc, state,
+                        runs.push_back({enable ? RunKind::Enable : RunKind::Disable, corner, cell, arc, state,
                                          enable ? full_grid(plan.grid) : slew_column(plan.grid)});
                     continue;
                 }
-                if (count == 1) {
-                    first.push_back({RunKind::Full, corner, cell, arc, 0, full_grid(plan.grid)});
-                    continue;
-                }
                 for (int state = 0; state < count; ++state)
-                    first.push_back({RunKind::Screen, corner, cell, arc, state, {{centre, centre}, {last, last}}});
+                    runs.push_back({RunKind::Full, corner, cell, arc, state, full_grid(plan.grid)});
             }
         }
 
     Results results;
-    std::size_t finished = 0, total = first.size();
+    std::size_t finished = 0, total = runs.size();
     auto progress = [&](const Job& job, double seconds) {
         ++finished;
         if (options.progress)
             *options.progress << "characterize [" << finished << "/" << total << "] " << job.label << ", "
                               << std::fixed << std::setprecision(1) << seconds << " s" << std::endl;
     };
-    auto run_phase = [&](const std::vector<Run>& runs) {
-        std::vector<Job> jobs;
-        for (const Run& run : runs)
-            jobs.push_back(make_job(run, plans, corners, options));
-        const std::vector<std::string> logs = run_jobs(jobs, options.workers, progress);
-        for (std::size_t k = 0; k < runs.size(); ++k) {
-            const Run& run = runs[k];
-            const std::string where = jobs[k].label + " (" + jobs[k].folder + ")";
-            if (run.kind == RunKind::Leakage) {
-                const int count = plans[run.cell].function.outputs.empty()
-                                      ? 1
-                                      : static_cast<int>(input_states(plans[run.cell].function).size());
-                results.leakage[{run.corner, run.cell}] = parse_leakage_output(logs[k], count, where);
-                continue;
-            }
-            const FullKey key{run.corner, run.cell, run.arc, run.state};
-            if (run.kind == RunKind::OutputCapacitance) {
-                const CellPlan& plan = plans[run.cell];
-                const int count = static_cast<int>(off_states(plan.function, plan.function.outputs[run.arc].pin).size());
-                results.output_charges[key] = parse_charge_output(logs[k], count, where);
-                continue;
-            }
-            if (run.kind == RunKind::Enable || run.kind == RunKind::Disable) {
-                const bool level = plans[run.cell].arcs[run.arc].states[run.state].level;
-                if (run.kind == RunKind::Enable) {
-                    std::vector<EnableResult> points = parse_enable_output(logs[k], run.points, where);
-                    for (const EnableResult& point : points)
-                        check_enable_levels(point, level, corners[run.corner].vdd, where);
-                    results.enables[key] = std::move(points);
-                } else {
-                    std::vector<DisableResult> points = parse_disable_output(logs[k], run.points, where);
-                    for (const DisableResult& point : points)
-                        check_disable_currents(point, level, where);
-                    results.disables[key] = std::move(points);
-                }
-                continue;
-            }
-            std::vector<PointResult> points = parse_arc_output(logs[k], run.points, where);
-            const bool positive = plans[run.cell].arcs[run.arc].positive;
-            for (const PointResult& point : points)
-                check_levels(point, positive, corners[run.corner].vdd, where);
-            (run.kind == RunKind::Screen ? results.screens : results.fulls)[key] = std::move(points);
+    std::vector<Job> jobs;
+    for (const Run& run : runs)
+        jobs.push_back(make_job(run, plans, corners, options));
+    const std::vector<std::string> logs = run_jobs(jobs, options.workers, progress);
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        const Run& run = runs[k];
+        const std::string where = jobs[k].label + " (" + jobs[k].folder + ")";
+        if (run.kind == RunKind::Leakage) {
+            const int count = plans[run.cell].function.outputs.empty()
+                                  ? 1
+                                  : static_cast<int>(input_states(plans[run.cell].function).size());
+            results.leakage[{run.corner, run.cell}] = parse_leakage_output(logs[k], count, where);
+            continue;
         }
-    };
-    run_phase(first);
+        const FullKey key{run.corner, run.cell, run.arc, run.state};
+        if (run.kind == RunKind::OutputCapacitance) {
+            const CellPlan& plan = plans[run.cell];
+            const int count = static_cast<int>(off_states(plan.function, plan.function.outputs[run.arc].pin).size());
+            results.output_charges[key] = parse_charge_output(logs[k], count, where);
+            continue;
+        }
+        if (run.kind == RunKind::Enable || run.kind == RunKind::Disable) {
+            const bool level = plans[run.cell].arcs[run.arc].states[run.state].level;
+            if (run.kind == RunKind::Enable) {
+                std::vector<EnableResult> points = parse_enable_output(logs[k], run.points, where);
+                for (const EnableResult& point : points)
+                    check_enable_levels(point, level, corners[run.corner].vdd, where);
+                results.enables[key] = std::move(points);
+            } else {
+                std::vector<DisableResult> points = parse_disable_output(logs[k], run.points, where);
+                for (const DisableResult& point : points)
+                    check_disable_currents(point, level, where);
+                results.disables[key] = std::move(points);
+            }
+            continue;
+        }
+        std::vector<PointResult> points = parse_arc_output(logs[k], run.points, where);
+        const bool positive = plans[run.cell].arcs[run.arc].positive;
+        for (const PointResult& point : points)
+            check_levels(point, positive, corners[run.corner].vdd, where);
+        results.fulls[key] = std::move(points);
+    }
 
-    // SECOND PHASE: FULL TABLES FOR THE GROUPS
+    // GROUPS
     std::map<std::tuple<std::size_t, std::size_t, std::size_t>, std::vector<StateGroup>> groups;
-    std::vector<Run> second;
     for (std::size_t corner = 0; corner < corners.size(); ++corner)
         for (std::size_t cell = 0; cell < plans.size(); ++cell)
             for (std::size_t arc = 0; arc < plans[cell].arcs.size(); ++arc) {
                 const ArcStates& states = plans[cell].arcs[arc];
                 if (states.kind != ArcKind::Combinational)
                     continue;
-                if (states.states.size() == 1) {
-                    groups[{corner, cell, arc}] = {StateGroup{{0}, 0, 0}};
-                    continue;
-                }
-                std::vector<ScreenedState> screened;
+                std::vector<StateDelays> delays;
                 for (int state = 0; state < static_cast<int>(states.states.size()); ++state) {
-                    const std::vector<PointResult>& points = results.screens.at({corner, cell, arc, state});
-                    const PointResult& centre = points.at(0);
-                    const PointResult& far = points.at(1);
-                    ScreenedState s;
-                    s.state = state;
-                    s.centre_rise = states.positive ? centre.delay_first : centre.delay_second;
-                    s.centre_fall = states.positive ? centre.delay_second : centre.delay_first;
-                    s.corner_rise = states.positive ? far.delay_first : far.delay_second;
-                    s.corner_fall = states.positive ? far.delay_second : far.delay_first;
-                    screened.push_back(s);
+                    const std::vector<PointResult>& points = results.fulls.at({corner, cell, arc, state});
+                    const CellPlan& plan = plans[cell];
+                    // Leakage does not enter the delay tables, so none is given here.
+                    delays.push_back({state, edge_tables(points, plan, states, true, 0, 0, 0).delay,
+                                      edge_tables(points, plan, states, false, 0, 0, 0).delay});
                 }
-                const std::vector<StateGroup> found = group_states(screened);
-                groups[{corner, cell, arc}] = found;
-                std::set<int> wanted;
-                for (const StateGroup& group : found) {
-                    wanted.insert(group.slowest_rise);
-                    wanted.insert(group.slowest_fall);
-                }
-                for (int state : wanted)
-                    second.push_back({RunKind::Full, corner, cell, arc, state, full_grid(plans[cell].grid)});
+                groups[{corner, cell, arc}] = group_states(delays);
             }
-    total += second.size();
-    run_phase(second);
 
     // LIBRARIES
     std::vector<LibraryModel> libraries;
@@ -643,16 +613,16 @@ std::vector<LibraryModel> characterize(const CharacterizeOptions& options) {
                     if (per_pin.at({states.pin, states.output}) > 1)
                         timing.when = when_of(timing.states);
 
-                    for (bool rise : {true, false}) {
-                        const int member = rise ? group.slowest_rise : group.slowest_fall;
+                    const std::string where = plan.name + " " + states.pin + " to " + states.output;
+                    for (int member : group.members) {
                         const SideState& state = states.states[member];
                         const double low = leakage_of(results, plan, corner, cell, with_pin(state.inputs, states.pin, false));
                         const double high = leakage_of(results, plan, corner, cell, with_pin(state.inputs, states.pin, true));
-                        const EdgeTables tables = edge_tables(results.fulls.at({corner, cell, arc, member}), plan,
-                                                              states, rise, vdd, low, high);
-                        (rise ? timing.rise : timing.fall) = tables;
-                        (rise ? timing.has_rise : timing.has_fall) = true;
+                        const std::vector<PointResult>& points = results.fulls.at({corner, cell, arc, member});
+                        raise_to(timing.rise, edge_tables(points, plan, states, true, vdd, low, high), where + " rise");
+                        raise_to(timing.fall, edge_tables(points, plan, states, false, vdd, low, high), where + " fall");
                     }
+                    timing.has_rise = timing.has_fall = true;
                     model.arcs.push_back(timing);
                 }
 

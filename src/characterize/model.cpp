@@ -109,7 +109,7 @@ std::string sdf_cond_of(const std::string& when) {
     return text;
 }
 
-// UNCONDITIONAL ARCS
+// GREATEST TABLES
 namespace {
 
 void raise_to(Table& target, const Table& source, const std::string& where) {
@@ -118,14 +118,16 @@ void raise_to(Table& target, const Table& source, const std::string& where) {
         return;
     }
     if (source.size() != target.size())
-        throw Error(where + ": the groups' tables differ in size");
+        throw Error(where + ": the tables differ in size");
     for (std::size_t i = 0; i < source.size(); ++i) {
         if (source[i].size() != target[i].size())
-            throw Error(where + ": the groups' tables differ in size");
+            throw Error(where + ": the tables differ in size");
         for (std::size_t j = 0; j < source[i].size(); ++j)
             target[i][j] = std::max(target[i][j], source[i][j]);
     }
 }
+
+}  // namespace
 
 void raise_to(EdgeTables& target, const EdgeTables& source, const std::string& where) {
     raise_to(target.delay, source.delay, where);
@@ -133,7 +135,7 @@ void raise_to(EdgeTables& target, const EdgeTables& source, const std::string& w
     raise_to(target.energy, source.energy, where);
 }
 
-}  // namespace
+// UNCONDITIONAL ARCS
 
 TimingArc unconditional_arc(const std::vector<TimingArc>& groups) {
     if (groups.empty())

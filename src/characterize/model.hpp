@@ -75,6 +75,10 @@ std::string when_of(const std::vector<SideState>& states);
 // The sdf_cond of a when written by when_of: "!A0&A1" gives "A0 == 1'b0 && A1 == 1'b1".
 std::string sdf_cond_of(const std::string& when);
 
+// Raises every table of target to source at each point where source is larger. An empty target takes
+// source whole.
+void raise_to(EdgeTables& target, const EdgeTables& source, const std::string& where);
+
 // The arc without a condition beside the conditional groups of one pin and output. Each of its tables is
 // the largest over the groups at every point, and it is non_unate where the groups differ in sense.
 TimingArc unconditional_arc(const std::vector<TimingArc>& groups);

@@ -70,12 +70,12 @@ def check_run(run):
 
 # ONE RUN
 # The kit's PSP models are loaded by a .spiceinit beside the deck, because ngspice's own spinit does not.
-def simulate(folder, name, deck):
+def simulate(folder, name, deck, timeout=120):
     pdk = pdk_root()
     folder.mkdir()
     (folder / ".spiceinit").write_text(
         "".join(f"osdi '{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{model}'\n"
                 for model in ("psp103.osdi", "psp103_nqs.osdi")))
     (folder / name).write_text(deck)
-    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     return check_run(run)
