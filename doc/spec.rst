@@ -388,6 +388,8 @@ Three-state off current
      - z_off_na at 125 C on both CI corners
      - at most 50 nA
 
+At ff, 1.32 V and 125 C, where make temps will run both rows, culvert_ebufn_4 and culvert_einvn_8 fail the 50 nA limit.
+
 Corners
 -------
 

@@ -39,7 +39,7 @@ The datasheets show the figures of the specification rows that hold each cell, w
 
 ## Routed block
 
-`blocks/tiny` is a structural netlist of 26 cells that uses every row cell. Two 4-bit sources and a parking driver share a 4-bit three-state bus, one three-state driver of each per bit, and culvert_buf_4 drives each bit out. The drivers are culvert_ebufn_4, except bit 0 of source a, which goes through culvert_inv_2 and culvert_einvn_8. The enables are decoded so that exactly one driver of each bit is on, by culvert_mux2_1 for source a and culvert_mux2p_1 for source b, and culvert_mux2_4 drives the parking drivers' enable. culvert_mux4_1 picks one bus bit onto a fifth output.
+`blocks/tiny` is a structural netlist of 26 cells that uses every row cell. Two 4-bit sources and a parking driver share a 4-bit three-state bus, one three-state driver of each per bit, and culvert_buf_4 drives each bit out. The drivers are culvert_ebufn_4, except bit 0 of source a, which goes through culvert_inv_2 and culvert_einvn_8. The enables are decoded so that one driver of each bit is on once they settle. The decode does not break before make, so at a hand-over two drivers of a bit are on together for a short time, longest when source b hands over in the cold. culvert_mux2_1 decodes the enables of source a and culvert_mux2p_1 those of source b, and culvert_mux2_4 drives the parking drivers' enable. culvert_mux4_1 picks one bus bit onto a fifth output.
 
 | port | direction | function |
 |---|---|---|
