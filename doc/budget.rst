@@ -94,6 +94,8 @@ With all twelve cells of step 5 (culvert_mux4_1 added), ``make library JOBS=8`` 
 
 With culvert_mux2p_1 added (thirteen cells), ``make library JOBS=8`` took 516 s on eight cores with nothing else running, of which ``culvert characterize`` printed 386 s for 258 ngspice runs. culvert_mux2p_1's rising arcs at slow_1p08V_m40C take more than the first settle time and run their points again with longer ones, so its full arcs there took 36 to 39 s each. ``signoff run signoff/culvert.toml`` on that build took 262 s and ended in SIGNOFF PASS, with 151 s for the faults check. ``.ci/run`` on a clean clone of commit 421dad8 with an empty HOME took 885 s on eight cores, with 421 s of characterisation and 113 s for the faults check, and ended in SIGNOFF PASS. Short glue test runs of under ten seconds ran beside it.
 
+With every side state run over the whole grid, ``.ci/run`` on a clean clone of commit ac7ad95 with an empty HOME took 2166 s on eight cores with nothing else running, and ended in SIGNOFF PASS. Characterisation took 1163 s for 218 ngspice runs, the glue tests 273 s (most of it ``test_when_groups``) and the faults check 217 s.
+
 Characterisation
 ----------------
 
@@ -137,7 +139,7 @@ Characterisation
 
 A full 7 x 7 arc of culvert_mux2_1 takes about 10 s on one core and one of culvert_inv_2 about 5 s. The A arc of culvert_ebufn_4 takes about 19 s, because its load index goes to 1.2 pF and the settle time grows with the load. An enable run takes about 10 s and a disable run under 2 s, because it runs only the seven slews with no load. In those runs all cores helped less than the count suggests, because the screens had to finish before the grouped arcs started, and the last arcs of the second phase ran alone.
 
-The plan budgets 15 minutes on 2 cores for the release 2 cells at two corners, from about 50 full arcs after screening. Screening has gone, because a group written from one member missed its slowest member away from the screened points. Every side state now runs the whole grid, which with thirteen cells is 218 ngspice runs, 128 of them the arcs of culvert_mux4_1's 64 side states at the two corners. ``make library JOBS=8`` on 2026-12-20, with the glue test of the when groups running beside it, printed 1994 s for ``culvert characterize``, and its runs added up to 15252 s. The budget is therefore not kept on two cores and stands in ``signoff/pending`` as ``brief:budget:characterisation``. culvert_mux4_1 has eight when groups on its select arcs (six on S0 and two on S1) and none on its data arcs, and culvert_mux2_4 has two on each of its three pins.
+The plan budgets 15 minutes on 2 cores for the release 2 cells at two corners, from about 50 full arcs after screening. Screening has gone, because a group written from one member missed its slowest member away from the screened points. Every side state now runs the whole grid, which with thirteen cells is 218 ngspice runs, 128 of them the arcs of culvert_mux4_1's 64 side states at the two corners. In ``.ci/run`` on a clean clone of commit ac7ad95, with nothing else running, ``culvert characterize`` took 1163 s on eight cores, and its runs added up to 8615 s of one core, 5992 s of them culvert_mux4_1's. Two cores would need at least 72 minutes (not measured there), so the budget is not kept and stands in ``signoff/pending`` as ``brief:budget:characterisation``. culvert_mux4_1 has eight when groups on its select arcs (six on S0 and two on S1) and none on its data arcs, and culvert_mux2_4 has two on each of its three pins.
 
 Fault runs
 ----------
