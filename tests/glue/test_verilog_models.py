@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from liberty_tables import parse, table
+from when_groups import when_test
 
 REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build"
@@ -37,11 +38,10 @@ def condition_names(text):
 
 
 def condition_value(text, levels):
-    expression = re.sub(r"[A-Za-z_]\w*", lambda name: str(levels[name[0]]), text)
-    expression = expression.replace("!", " not ").replace("~", " not ").replace("&", " and ").replace("|", " or ")
-    if not re.fullmatch(r"[\s()01notandr]*", expression):
-        raise ModelFailure(f"cannot read the condition {text!r}")
-    return bool(eval(expression))
+    try:
+        return when_test(text, levels)(levels)
+    except ValueError as error:
+        raise ModelFailure(f"cannot read the condition {text!r}: {error}") from error
 
 
 def same_condition(when, condition):

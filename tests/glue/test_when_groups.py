@@ -138,6 +138,7 @@ def test_slowest_member_is_compared(order):
 def test_when_members():
     assert members("(!A0&A1)|(A0&!A1)", ("A0", "A1")) == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]
     assert members("A | B & !C", ("A", "B", "C")) == members("A|(B&(!C))", ("A", "B", "C"))
+    assert members("~A0&A1", ("A0", "A1")) == members("!A0&A1", ("A0", "A1")) == [{"A0": 0, "A1": 1}]
     assert members("!(A&B)", ("A", "B")) == [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0}]
     assert [label(state) for state in members(NAMED_WHEN, ("A0", "A1", "A2", "A3", "S1"))] == NAMED_STATES
 

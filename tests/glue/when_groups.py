@@ -38,9 +38,9 @@ CORNERS = {
 
 
 # WHEN EXPRESSIONS
-# Only what our Liberty writes: pin names, !, &, | and parentheses. Constants, the other spellings of
-# and, or and not, and names of pins outside the cell's other inputs are refused.
-WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|()]))")
+# Only what our Liberty and Verilog writers emit: pin names, ! or ~, &, | and parentheses. Constants,
+# the other spellings of and and or, and names outside the given pins are refused.
+WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!~&|()]))")
 
 
 def when_tokens(text):
@@ -86,7 +86,7 @@ class WhenReader:
 
     def single(self):
         token = self.take()
-        if token == "!":
+        if token in ("!", "~"):
             inner = self.single()
             return lambda state: not inner(state)
         if token == "(":
